@@ -1,0 +1,16 @@
+* bench environment: supply, reference, range and column loads
+
+VDD VDD 0 {vdd}
+
+* 10 uA reference from VDD through the source's own impedance
+IREF VDD IREF 10u
+RREF VDD IREF 50meg
+CREF IREF 0 0.5p
+
+* column loads, ideal and of fixed value at every corner; VMP and VMN read the resistor current
+CLP IOUTP 0 1p
+RLP IOUTP LP 1k
+VMP LP 0 0
+CLN IOUTN 0 1p
+RLN IOUTN LN 1k
+VMN LN 0 0

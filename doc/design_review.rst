@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by reading and by hand calculation, and later by a second reading of the plan. Each finding below names its failing case, the fix, and the test or run that covers it. Where the fix is in a part that is not built yet, the finding stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - Per-cell currents from one deck and INL from another draw different mismatch at the same seed, so a perfect model misses the 0.1 LSB agreement row.
+     - high
+     - The model bench takes the cell currents, output resistance and transistor INL from one run of one netlist.
+     - model bench
+     - open, the model is not built
+   * - R2
+     - A unit sized to 0.91% at tt alone, without the W and L draws, reaches about 1.0% at ss_1v14_0c.
+     - medium
+     - The unit is sized with all four kit terms at tt and held to 1.0% at ss; a Monte Carlo of the array repeats the bound.
+     - ``sizing/unit.py``: 2.5u/4.5u, 0.899% at tt and 0.945% at ss; ``sizing/montecarlo.py``: 99th percentile 0.47 LSB at tt and 0.50 LSB at ss, low range; headroom bench: 0.91% to 1.00% over 255 units at ss, two samples
+     - fixed
+   * - R3
+     - At ss_1v14_0c, high range, code 255, a 20 mV VBC error drops a unit or cascode out of saturation.
+     - medium
+     - VBC from a diode carrying a current that RANGE switches; VDSAT of 0.22 V (unit) and 0.12 V (cascode) at ss.
+     - headroom bench at ss_1v14_0c: 74 mV (unit) and 108 mV (cascode) over VDSAT, high range
+     - fixed
+   * - R4
+     - The CLK edge that launches the next code also closes the latches, so a fast binary bit can pass and the output sits near code 112 for 10 ns at 127 to 128.
+     - medium
+     - Latch closes within 100 ps of CLK rising; the logic's CLK-to-D is at least 200 ps at the bridge; bridge edges are 100 ps, never the 1 ns default.
+     - latch bench (close time), logic check deck (``clk_to_bridge_ps``), ramp read in the middle of the high phase
+     - fixed in the schematic; the flow's minimum output delay is open
+   * - R5
+     - Code 255 with CLK stopped high and RST_N low keeps 382.5 uA on IOUTP, and at power-up the latches hold whatever the DC solution picked.
+     - medium
+     - Latches are transparent whenever RST_N is low.
+     - resetlatch bench at ss_1v14_0c and ff_1v26_85c, one run from zero initial conditions
+     - see the resetlatch note
+   * - R6
+     - Kit resistors and MIM at the wcs corner would give 1.095 kOhm and 1.1 pF, 0.42 V at full scale and a 1.37 ns output time constant.
+     - medium
+     - The column loads are ideal 1 kOhm and 1 pF at every corner.
+     - every bench; headroom bench prints the output at code 255 (0.377 V at ss, high range)
+     - fixed
+   * - R7
+     - CI time left out the planted faults, the builds and the extraction.
+     - medium
+     - Faults are aimed at one-run rows; each bench's minutes come from its measured CPU time.
+     - bench CPU table in ``doc/notes/bench-cpu.md``; the first whole CI run's wall time
+     - fixed for the benches built; faults open
+   * - R8
+     - High to low starts 765 low-range LSB away and needs 7.3 time constants of VBP; switching the NMOS units by their gates would share charge with the mirror gate.
+     - low
+     - RANGE switches the NMOS units in their drains; VBP, VBC and the mirror gate are printed.
+     - rangestep at ss_1v14_0c: 0.016 LSB at 0.6 us and 3e-6 LSB at 1.0 us, high to low
+     - fixed
+   * - R9
+     - d_cosim and the bridges draw no supply current, so the register and decoder are missing from power.
+     - low
+     - The figure says that it leaves the logic out until the logic's gate netlist exists.
+     - power bench
+     - open, the flow is not built
+   * - C1
+     - No row checks the absolute full scale: a reference diode of 6 units in place of 5 makes every weight 17% low while every row, which compares the DAC with its own endpoints, still passes.
+     - medium
+     - The ramp counts code 0 or code 255 as wrong when either endpoint of I+ minus I- lies more than 3% from -382.5 uA and +382.5 uA (high range) or -95.6 uA and +95.6 uA (low range), and prints the full scale.
+     - ramp bench and the extractor's tests of a 17% low full scale at both ranges
+     - fixed
