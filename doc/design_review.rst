@@ -35,14 +35,14 @@ The plan was reviewed against the specification before design work, by reading a
      - The CLK edge that launches the next code also closes the latches, so a fast binary bit can pass and the output sits near code 112 for 10 ns at 127 to 128.
      - medium
      - Latch closes within 100 ps of CLK rising; the logic's CLK-to-D is at least 200 ps at the bridge; bridge edges are 100 ps, never the 1 ns default.
-     - latch bench (close time), logic check deck (``clk_to_bridge_ps``), ramp read in the middle of the high phase
+     - latch bench: closes 62 ps (ss_1v14_0c) and 29 ps (ff_1v26_85c) after CLK rises; logic check deck: 222 ps from CLK to the bridge; ramp read in the middle of the high phase, 0 wrong codes at every corner
      - fixed in the schematic; the flow's minimum output delay is open
    * - R5
      - Code 255 with CLK stopped high and RST_N low keeps 382.5 uA on IOUTP, and at power-up the latches hold whatever the DC solution picked.
      - medium
      - Latches are transparent whenever RST_N is low.
-     - resetlatch bench at ss_1v14_0c and ff_1v26_85c, one run from zero initial conditions
-     - see the resetlatch note
+     - resetlatch bench at ss_1v14_0c and ff_1v26_85c: every gate at code 0 0.39 ns and 0.23 ns after RST_N falls; from zero initial conditions every cell at code 0 after 2 ns
+     - fixed
    * - R6
      - Kit resistors and MIM at the wcs corner would give 1.095 kOhm and 1.1 pF, 0.42 V at full scale and a 1.37 ns output time constant.
      - medium

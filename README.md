@@ -26,21 +26,27 @@ odisyn is a signed-weight synapse current DAC for the analog multiply-accumulate
 
 ## Results
 
-Every figure below is from the schematic with estimated wiring loads and junction areas, simulated in ngspice by `signoff sim signoff/odisyn.toml BENCH --corner CORNER` (configuration `signoff/odisyn.toml`). No figure is from an extracted layout or from the model yet.
+Every figure below is from the schematic with estimated wiring loads and junction areas, simulated in ngspice by `signoff run signoff/odisyn.toml` over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples a corner on the linearity rows. No figure is from an extracted layout or from the model yet.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Where |
 |---|---|---|---|
-| function_tt, wrong codes of a ramp, high range | 0 | 0 | `ramp --corner tt_1v20_27c --at range_high=1` |
-| function_tt, wrong codes of a ramp, low range | 0 | RAMP_TT_LOW | `ramp --corner tt_1v20_27c --at range_high=0` |
-| full scale of the ramp, high range | 382.5 uA within 3% | 383.8 uA | `ramp --corner tt_1v20_27c --at range_high=1` |
-| inl_low, max abs INL, low range, 5 samples | 0.75 LSB | 0.12 to 0.36 LSB | `linearity --corner tt_1v20_27c` |
-| dnl_high, max abs DNL, high range, 5 samples | 0.5 LSB | 0.06 to 0.12 LSB | `linearity --corner tt_1v20_27c` |
-| fs_ratio | 3.92 to 4.08 | 3.994, 3.992, 3.989 | `fsratio` at tt_1v20_27c, ss_1v14_0c, ff_1v26_85c |
-| settling to 0.5 LSB, high range | 15 ns | 9.0 ns | `settle --corner ss_1v14_0c` |
-| range_change, error 1 us after RANGE moves | 0.5 LSB | 3e-6 LSB | `rangestep --corner ss_1v14_0c` |
-| power, high range, 50 MS/s | 1.3 mW | 0.751 mW, logic's register and decoder left out | `power --corner tt_1v20_27c` |
+| function_tt, wrong codes of a ramp through the logic | 0 | 0 at both ranges | tt_1v20_27c |
+| function, wrong codes of a ramp through the logic | 0 | 0 at both ranges | every corner |
+| full scale of the ramp, I+ minus I- at code 255 | 382.5 uA or 95.6 uA within 3% | 380.2 to 388.2 uA, 95.2 to 97.3 uA | every corner |
+| inl_low, max abs INL, low range | 0.75 LSB | 0.110 to 0.381 LSB, 15 samples | every corner |
+| dnl_high, max abs DNL, high range | 0.5 LSB | 0.059 to 0.124 LSB, 15 samples | every corner |
+| fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner |
+| settling to 0.5 LSB after a full-scale step, high range | 15 ns | 9.0 ns | ss_1v14_0c |
+| range_change, full-scale error 1 us after RANGE moves | 0.5 LSB | 3e-6 LSB (0.016 LSB at 0.6 us) | ss_1v14_0c |
+| power, high range, 50 MS/s | 1.3 mW | 0.751 mW, without the register and decoder | tt_1v20_27c |
 
-The whole sign-off, over every corner and its mismatch samples, is `signoff run signoff/odisyn.toml`. Rows not met yet and parts not built yet are listed in `signoff/pending`, with their reasons.
+The rows of the real-number model, the logic's bench and reset test, and the logic's flow are not built yet. They and the unbuilt parts (the drawn core, the model, the planted faults) are listed in `signoff/pending` with their reasons, so the sign-off ends in SIGNOFF OPEN.
+
+The ramp at tt_1v20_27c, read at the end of each code's cycle, is plotted below (`make`). Its INL without mismatch stays within 0.002 LSB.
+
+![Ramp at the high range, tt_1v20_27c](doc/ramp_high_tt.png)
+
+The low range is in `doc/ramp_low_tt.png`.
 
 ## Tools
 

@@ -1,0 +1,7 @@
+# Common-node dip during a full-scale step
+
+The settle bench at ss_1v14_0c, high range, prints the common node of the MSB cell (C18) while its switches change over. In `signoff run signoff/odisyn.toml` it dipped 88 mV below its held level and rose 6.5 mV above it. The plan's budget is a dip of at most 50 mV. Settling is met all the same (9.0 ns against 15 ns), so no row misses.
+
+Cause: the latch drives the switch gates rail to rail with their crossing near 0.2 V, so for about 100 ps both switches are fully on and share the cell's 24 uA. Each then needs less VSG than one switch alone, and the falling gate also couples charge onto the common node through the turning-on switch's gate-source capacitance.
+
+Not fixed yet. The cures are a crossing nearer the switches' threshold below the common node (about 0.2 V under 0.6 V leaves little overlap to spare at ss), or reduced-swing gate drive. Either changes the latch and is to be judged on the settle bench at every corner. The budget stays open in the design review.
