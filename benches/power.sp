@@ -27,5 +27,6 @@ tran 50p 2500n 0 1n
 meas tran supply_avg avg i(vdd) from=500n to=2500n
 let power = -supply_avg * v(vdd)[0] * 1e3
 echo "power_mw = $&power"
+echo "the register and decoder are left out: d_cosim draws no supply current"
 .endc
 .end

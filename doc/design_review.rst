@@ -71,5 +71,5 @@ The plan was reviewed against the specification before design work, by reading a
      - No row checks the absolute full scale: a reference diode of 6 units in place of 5 makes every weight 17% low while every row, which compares the DAC with its own endpoints, still passes.
      - medium
      - The ramp counts code 0 or code 255 as wrong when either endpoint of I+ minus I- lies more than 3% from -382.5 uA and +382.5 uA (high range) or -95.6 uA and +95.6 uA (low range), and prints the full scale.
-     - ramp bench and the extractor's tests of a 17% low full scale at both ranges
+     - row full_scale of the project's configuration and the ramp's wrong codes; the extractor's tests of a 17% low full scale at both ranges; a copy with a 6-unit reference diode, see the full-scale note
      - fixed

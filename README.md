@@ -32,7 +32,7 @@ Every figure below is from the schematic with estimated wiring loads and junctio
 |---|---|---|---|
 | function_tt, wrong codes of a ramp through the logic | 0 | 0 at both ranges | tt_1v20_27c |
 | function, wrong codes of a ramp through the logic | 0 | 0 at both ranges | every corner |
-| full scale of the ramp, I+ minus I- at code 255 | 382.5 uA or 95.6 uA within 3% | 380.2 to 388.2 uA, 95.2 to 97.3 uA | every corner |
+| full_scale (the project's own row), I+ minus I- at codes 0 and 255 | 3% | 1.8% at most (380.2 to 388.2 uA and 95.2 to 97.3 uA) | every corner |
 | inl_low, max abs INL, low range | 0.75 LSB | 0.110 to 0.381 LSB, 15 samples | every corner |
 | dnl_high, max abs DNL, high range | 0.5 LSB | 0.059 to 0.124 LSB, 15 samples | every corner |
 | fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner |
@@ -76,5 +76,7 @@ It also needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`
 | odisyn | `spice/odisyn.spice` | top level joining the three analog blocks |
 
 The unit source is 2.5u/4.5u. At the low range, where its gm/ID is highest, it gives sigma(I)/I of 0.899% at tt_1v20_27c and 0.945% at ss_1v14_0c against bounds of 0.91% and 1.0%, and its VDSAT at the high range is 0.22 V at ss_1v14_0c against 0.24 V (`python3 sizing/unit.py`, from the tables of `python3 sizing/tables.py`). A Monte Carlo of 2,000 arrays with that unit puts the 99th percentile of max abs INL at 0.47 LSB at tt and 0.50 LSB at ss, low range (`python3 sizing/montecarlo.py`).
+
+The retiming latch moves its switch gates 233 ps (falling gate) and 271 ps (rising gate) after CLK falls at ss_1v14_0c, with 39 ps of skew, and closes 29 ps after CLK rises at ff_1v26_85c, against the logic's 222 ps from CLK to its output bridge (`benches/latch.sp` at each corner, as recorded in `doc/notes/latch.md`, and `benches/logic_cosim.sp` through `make test`). The gates cross near 0.2 V, so both switches conduct during a change.
 
 INL and DNL are taken on I+ minus I- with an endpoint fit, in the LSB of the endpoint swing divided by 510 (`tools/linearity.py`). The design review and its findings are in `doc/design_review.rst`, and the design failures met on the way in `doc/notes/`.
