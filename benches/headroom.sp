@@ -8,31 +8,7 @@ odisyn headroom at code 255
 VRANGE RANGEIN 0 {range_high * vdd}
 RRANGE RANGEIN RANGE 1k
 
-* code 255 held, latches transparent
-VDHIGH DHIGH 0 {vdd}
-RD0 DHIGH D0 1k
-RD1 DHIGH D1 1k
-RD2 DHIGH D2 1k
-RD3 DHIGH D3 1k
-RD4 DHIGH D4 1k
-RD5 DHIGH D5 1k
-RD6 DHIGH D6 1k
-RD7 DHIGH D7 1k
-RD8 DHIGH D8 1k
-RD9 DHIGH D9 1k
-RD10 DHIGH D10 1k
-RD11 DHIGH D11 1k
-RD12 DHIGH D12 1k
-RD13 DHIGH D13 1k
-RD14 DHIGH D14 1k
-RD15 DHIGH D15 1k
-RD16 DHIGH D16 1k
-RD17 DHIGH D17 1k
-RD18 DHIGH D18 1k
-VCLK CLKIN 0 0
-RCLK CLKIN CLK 1k
-VRST RSTIN 0 {vdd}
-RRST RSTIN RST_N 1k
+.include $ROOT/benches/code255_held.inc
 
 XDUT IOUTP IOUTN IREF RANGE CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 VDD 0 odisyn
 

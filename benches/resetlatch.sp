@@ -65,7 +65,8 @@ echo "pin_below_lsb_ns = $&pin_ns"
 
 * power-up with RST_N low and CLK high, from zero node voltages: cells not at code 0 after 2 ns
 alter vrst pwl = [ 0 0 40n 0 ]
-alter vclk pwl = [ 0 0 0.1n 1.2 40n 1.2 ]
+let clk_high = v(vdd)[0]
+alter vclk pwl = [ 0 0 0.1n $&clk_high 40n $&clk_high ]
 alter vdline pwl = [ 0 0 40n 0 ]
 tran 10p 10n 0 0.1n uic
 let wrong = 0
