@@ -4,37 +4,32 @@
 * junction areas: as, ad left at 0 so the kit's subcircuit estimates them
 * XU 2.5/4.5: sigma(I)/I 0.90 % tt and 0.95 % ss at the low range, VDSAT 0.22 V ss high range,
 *   the smallest unit that meets the bound (sizing/unit.py on sizing/tables)
-* XC 1u/0.25u per LSB: VDSAT 0.14 V at 1.5 uA, ss (pmos_short table)
-* XP, XN 0.5u/0.13u per LSB: VSG 0.60 V at 1.5 uA, ss, keeps the common node under 0.60 V
-* wiring estimates: 1.5 fF a unit on S, 3 fF on C, 60 fF on each output rail
+* XC 2u/0.25u per LSB: VDSAT 0.12 V at 1.5 uA, ss, under the cascode's 0.15 V (pmos_short table)
+* XP, XN 1u/0.13u per LSB: VSG 0.55 V at 1.5 uA, ss, so the common node sits near 0.55 V
+*   and the switch keeps 0.17 V of VSD with 0.38 V out
+* fingers of 2 um as drawn; no wiring estimates, the extraction of the drawn core holds the wiring
 
 * cell 0, 1 LSB
 XU0 S0 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XC0 C0 VBC S0 VDD sg13_lv_pmos w=2u l=0.25u ng=1
 XP0 IOUTP SWP0 C0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XN0 IOUTN SWN0 C0 VDD sg13_lv_pmos w=1u l=0.13u ng=1
-CS0 S0 VDD 1.5f
-CC0 C0 VDD 3f
 
 * cell 1, 2 LSB
 XU1 S1 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU2 S1 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC1 C1 VBC S1 VDD sg13_lv_pmos w=4u l=0.25u ng=1
+XC1 C1 VBC S1 VDD sg13_lv_pmos w=4u l=0.25u ng=2
 XP1 IOUTP SWP1 C1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XN1 IOUTN SWN1 C1 VDD sg13_lv_pmos w=2u l=0.13u ng=1
-CS1 S1 VDD 3f
-CC1 C1 VDD 3f
 
 * cell 2, 4 LSB
 XU3 S2 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU4 S2 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU5 S2 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU6 S2 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC2 C2 VBC S2 VDD sg13_lv_pmos w=8u l=0.25u ng=1
-XP2 IOUTP SWP2 C2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
-XN2 IOUTN SWN2 C2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
-CS2 S2 VDD 6f
-CC2 C2 VDD 3f
+XC2 C2 VBC S2 VDD sg13_lv_pmos w=8u l=0.25u ng=4
+XP2 IOUTP SWP2 C2 VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XN2 IOUTN SWN2 C2 VDD sg13_lv_pmos w=4u l=0.13u ng=2
 
 * cell 3, 8 LSB
 XU7 S3 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -45,11 +40,9 @@ XU11 S3 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU12 S3 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU13 S3 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU14 S3 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC3 C3 VBC S3 VDD sg13_lv_pmos w=16u l=0.25u ng=2
-XP3 IOUTP SWP3 C3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
-XN3 IOUTN SWN3 C3 VDD sg13_lv_pmos w=8u l=0.13u ng=2
-CS3 S3 VDD 12f
-CC3 C3 VDD 3f
+XC3 C3 VBC S3 VDD sg13_lv_pmos w=16u l=0.25u ng=8
+XP3 IOUTP SWP3 C3 VDD sg13_lv_pmos w=8u l=0.13u ng=4
+XN3 IOUTN SWN3 C3 VDD sg13_lv_pmos w=8u l=0.13u ng=4
 
 * cell 4, 16 LSB
 XU15 S4 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -68,11 +61,9 @@ XU27 S4 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU28 S4 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU29 S4 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU30 S4 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC4 C4 VBC S4 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP4 IOUTP SWP4 C4 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN4 IOUTN SWN4 C4 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS4 S4 VDD 24f
-CC4 C4 VDD 3f
+XC4 C4 VBC S4 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP4 IOUTP SWP4 C4 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN4 IOUTN SWN4 C4 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 5, 16 LSB
 XU31 S5 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -91,11 +82,9 @@ XU43 S5 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU44 S5 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU45 S5 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU46 S5 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC5 C5 VBC S5 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP5 IOUTP SWP5 C5 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN5 IOUTN SWN5 C5 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS5 S5 VDD 24f
-CC5 C5 VDD 3f
+XC5 C5 VBC S5 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP5 IOUTP SWP5 C5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN5 IOUTN SWN5 C5 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 6, 16 LSB
 XU47 S6 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -114,11 +103,9 @@ XU59 S6 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU60 S6 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU61 S6 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU62 S6 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC6 C6 VBC S6 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP6 IOUTP SWP6 C6 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN6 IOUTN SWN6 C6 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS6 S6 VDD 24f
-CC6 C6 VDD 3f
+XC6 C6 VBC S6 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP6 IOUTP SWP6 C6 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN6 IOUTN SWN6 C6 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 7, 16 LSB
 XU63 S7 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -137,11 +124,9 @@ XU75 S7 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU76 S7 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU77 S7 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU78 S7 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC7 C7 VBC S7 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP7 IOUTP SWP7 C7 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN7 IOUTN SWN7 C7 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS7 S7 VDD 24f
-CC7 C7 VDD 3f
+XC7 C7 VBC S7 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP7 IOUTP SWP7 C7 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN7 IOUTN SWN7 C7 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 8, 16 LSB
 XU79 S8 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -160,11 +145,9 @@ XU91 S8 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU92 S8 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU93 S8 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU94 S8 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC8 C8 VBC S8 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP8 IOUTP SWP8 C8 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN8 IOUTN SWN8 C8 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS8 S8 VDD 24f
-CC8 C8 VDD 3f
+XC8 C8 VBC S8 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP8 IOUTP SWP8 C8 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN8 IOUTN SWN8 C8 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 9, 16 LSB
 XU95 S9 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -183,11 +166,9 @@ XU107 S9 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU108 S9 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU109 S9 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU110 S9 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC9 C9 VBC S9 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP9 IOUTP SWP9 C9 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN9 IOUTN SWN9 C9 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS9 S9 VDD 24f
-CC9 C9 VDD 3f
+XC9 C9 VBC S9 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP9 IOUTP SWP9 C9 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN9 IOUTN SWN9 C9 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 10, 16 LSB
 XU111 S10 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -206,11 +187,9 @@ XU123 S10 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU124 S10 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU125 S10 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU126 S10 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC10 C10 VBC S10 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP10 IOUTP SWP10 C10 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN10 IOUTN SWN10 C10 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS10 S10 VDD 24f
-CC10 C10 VDD 3f
+XC10 C10 VBC S10 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP10 IOUTP SWP10 C10 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN10 IOUTN SWN10 C10 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 11, 16 LSB
 XU127 S11 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -229,11 +208,9 @@ XU139 S11 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU140 S11 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU141 S11 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU142 S11 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC11 C11 VBC S11 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP11 IOUTP SWP11 C11 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN11 IOUTN SWN11 C11 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS11 S11 VDD 24f
-CC11 C11 VDD 3f
+XC11 C11 VBC S11 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP11 IOUTP SWP11 C11 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN11 IOUTN SWN11 C11 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 12, 16 LSB
 XU143 S12 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -252,11 +229,9 @@ XU155 S12 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU156 S12 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU157 S12 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU158 S12 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC12 C12 VBC S12 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP12 IOUTP SWP12 C12 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN12 IOUTN SWN12 C12 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS12 S12 VDD 24f
-CC12 C12 VDD 3f
+XC12 C12 VBC S12 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP12 IOUTP SWP12 C12 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN12 IOUTN SWN12 C12 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 13, 16 LSB
 XU159 S13 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -275,11 +250,9 @@ XU171 S13 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU172 S13 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU173 S13 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU174 S13 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC13 C13 VBC S13 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP13 IOUTP SWP13 C13 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN13 IOUTN SWN13 C13 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS13 S13 VDD 24f
-CC13 C13 VDD 3f
+XC13 C13 VBC S13 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP13 IOUTP SWP13 C13 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN13 IOUTN SWN13 C13 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 14, 16 LSB
 XU175 S14 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -298,11 +271,9 @@ XU187 S14 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU188 S14 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU189 S14 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU190 S14 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC14 C14 VBC S14 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP14 IOUTP SWP14 C14 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN14 IOUTN SWN14 C14 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS14 S14 VDD 24f
-CC14 C14 VDD 3f
+XC14 C14 VBC S14 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP14 IOUTP SWP14 C14 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN14 IOUTN SWN14 C14 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 15, 16 LSB
 XU191 S15 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -321,11 +292,9 @@ XU203 S15 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU204 S15 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU205 S15 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU206 S15 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC15 C15 VBC S15 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP15 IOUTP SWP15 C15 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN15 IOUTN SWN15 C15 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS15 S15 VDD 24f
-CC15 C15 VDD 3f
+XC15 C15 VBC S15 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP15 IOUTP SWP15 C15 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN15 IOUTN SWN15 C15 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 16, 16 LSB
 XU207 S16 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -344,11 +313,9 @@ XU219 S16 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU220 S16 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU221 S16 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU222 S16 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC16 C16 VBC S16 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP16 IOUTP SWP16 C16 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN16 IOUTN SWN16 C16 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS16 S16 VDD 24f
-CC16 C16 VDD 3f
+XC16 C16 VBC S16 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP16 IOUTP SWP16 C16 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN16 IOUTN SWN16 C16 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 17, 16 LSB
 XU223 S17 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -367,11 +334,9 @@ XU235 S17 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU236 S17 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU237 S17 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU238 S17 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC17 C17 VBC S17 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP17 IOUTP SWP17 C17 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN17 IOUTN SWN17 C17 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS17 S17 VDD 24f
-CC17 C17 VDD 3f
+XC17 C17 VBC S17 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP17 IOUTP SWP17 C17 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN17 IOUTN SWN17 C17 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
 * cell 18, 16 LSB
 XU239 S18 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -390,12 +355,10 @@ XU251 S18 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU252 S18 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU253 S18 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XU254 S18 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
-XC18 C18 VBC S18 VDD sg13_lv_pmos w=32u l=0.25u ng=4
-XP18 IOUTP SWP18 C18 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-XN18 IOUTN SWN18 C18 VDD sg13_lv_pmos w=16u l=0.13u ng=4
-CS18 S18 VDD 24f
-CC18 C18 VDD 3f
+XC18 C18 VBC S18 VDD sg13_lv_pmos w=32u l=0.25u ng=16
+XP18 IOUTP SWP18 C18 VDD sg13_lv_pmos w=16u l=0.13u ng=8
+XN18 IOUTN SWN18 C18 VDD sg13_lv_pmos w=16u l=0.13u ng=8
 
-CP IOUTP 0 60f
-CN IOUTN 0 60f
+* spare unit, drawn in the array with its gate on VBP
+XSPARE VDD VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 .ends odisyn_core
