@@ -3,16 +3,23 @@ TYPICAL := tt_1v20_27c
 SLOW := ss_1v14_0c
 FAST := ff_1v26_85c
 RAMP_RUNS := build/signoff/odisyn.sim.ramp/spec/ramp
+PACKAGES := build/packages.stamp
 
 include logic.mk
 
-.PHONY: all build generated check-generated test ramp plot sizing headroom resetlatch latch clean
+.PHONY: all build generated check-generated test ramp plot sizing headroom resetlatch mismatch crossings layout gradient clean
 
 all: ramp plot
 
-build: logic generated
+build: $(PACKAGES) logic generated layout
 
-generated:
+# the pinned Python packages, installed once into the python3 on PATH
+$(PACKAGES): requirements.txt
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build
+	touch $@
+
+generated: $(PACKAGES)
 	python3 spice/odisyn_core.py > spice/odisyn_core.spice
 	python3 sizing/tables.py
 
@@ -20,29 +27,55 @@ generated:
 check-generated: generated
 	git diff --exit-code -- spice/odisyn_core.spice sizing/tables
 
-test: logic
+test: $(PACKAGES) logic
 	python3 -m pytest -q -p no:cacheprovider tests
 
-ramp: logic
+ramp: $(PACKAGES) logic layout
 	signoff sim $(SIGNOFF_CONFIG) ramp --corner $(TYPICAL) --at range_high=0,1
 
-plot:
+plot: $(PACKAGES)
 	python3 tools/linearity.py inl $(RAMP_RUNS)/$(TYPICAL)_range_high_1.0/ramp_end.txt --png doc/ramp_high_tt.png
 	python3 tools/linearity.py inl $(RAMP_RUNS)/$(TYPICAL)_range_high_0.0/ramp_end.txt --png doc/ramp_low_tt.png
 
-sizing:
+layout: $(PACKAGES)
+	python3 layout/odisyn_core.py --png doc/odisyn_core_layout.png
+
+gradient: $(PACKAGES)
+	python3 layout/gradient.py
+
+sizing: $(PACKAGES)
 	python3 sizing/unit.py
 	python3 sizing/montecarlo.py
 
-headroom:
+headroom: layout
 	for corner in $(SLOW) $(TYPICAL) $(FAST); do \
 		signoff sim $(SIGNOFF_CONFIG) headroom --corner $$corner --schematic --samples 2 --at range_high=0,1 || exit 1; \
 	done
 
-resetlatch:
+resetlatch: layout
 	for corner in $(SLOW) $(FAST); do \
 		signoff sim $(SIGNOFF_CONFIG) resetlatch --corner $$corner --samples 0 --at range_high=1 || exit 1; \
 	done
+
+# seeds 10001 to 10030, apart from the 1 to 5 that the sign-off draws
+mismatch: layout
+	signoff sim $(SIGNOFF_CONFIG) linearity --samples 30 --seed 1 -j 4 --out build/mismatch
+
+# process corner, supply and temperature at the far ends of the specification's ranges
+CROSSINGS := ss_1v14_0c:1.14:85 ff_1v26_85c:1.14:85 ff_1v26_85c:1.26:0 ss_1v14_0c:1.26:0
+
+crossings: layout
+	status=0; \
+	for crossing in $(CROSSINGS); do \
+		corner=$${crossing%%:*}; vdd=$$(echo $$crossing | cut -d: -f2); temp=$${crossing##*:}; \
+		where="--corner $$corner --at vdd=$$vdd --at temp=$$temp -j 4"; \
+		out=build/crossings/$${corner%%_*}_$${vdd}v_$${temp}c; \
+		signoff sim $(SIGNOFF_CONFIG) fsratio rangestep latch $$where --samples 0 --out $$out/static || status=1; \
+		signoff sim $(SIGNOFF_CONFIG) resetlatch $$where --samples 0 --at range_high=1 --out $$out/resetlatch || status=1; \
+		signoff sim $(SIGNOFF_CONFIG) headroom $$where --schematic --samples 0 --at range_high=0,1 --out $$out/headroom || status=1; \
+		signoff sim $(SIGNOFF_CONFIG) linearity $$where --samples 2 --out $$out/linearity || status=1; \
+	done; \
+	exit $$status
 
 clean: logic-clean
 	rm -rf build
