@@ -1,0 +1,49 @@
+# Linearity over 30 mismatch samples
+
+The sign-off judges inl_low and dnl_high on five mismatch samples a corner, seeds 1 to 5. `make mismatch` runs the same linearity bench on 30 samples a corner with seeds 10001 to 10030, which the sign-off never draws:
+
+```
+signoff sim signoff/odisyn.toml linearity --samples 30 --seed 1 -j 4 --out build/mismatch
+```
+
+Each corner gets 30 runs at the low range, judged on max abs INL, and 30 at the high range, judged on max abs DNL. The target passes no `--schematic`, so it simulates whatever the configuration holds. It was run twice, with the bias drawn one instance a unit (bias-mismatch.md) both times: first on the schematic core (255 unit instances with the wiring estimates), then on the C-only extraction of the drawn core, which the configuration now holds. The extraction draws other mismatch at the same seed, because it holds the dummies and every finger as devices of their own, so the two runs are two sets of 30 samples, not the same samples twice.
+
+Extracted core (`make mismatch`, 2,520 s of wall time on eight cores shared with other runs):
+
+| Corner | INL worst | INL mean | INL sigma | DNL worst | DNL mean | DNL sigma |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 0.523 | 0.243 | 0.091 | 0.185 | 0.106 | 0.027 |
+| ss_1v14_0c | 0.549 | 0.255 | 0.096 | 0.191 | 0.111 | 0.028 |
+| ff_1v26_85c | 0.473 | 0.219 | 0.082 | 0.173 | 0.098 | 0.025 |
+
+The worst INL at every corner comes from seed 10007, the next worst is 0.465 LSB (tt) and 0.492 LSB (ss). Seeing one of 30 samples above the 99th percentile is expected about one time in four.
+
+Schematic core:
+
+| Corner | INL worst | INL mean | INL sigma | INL p99, predicted | DNL worst | DNL mean | DNL sigma | DNL p99, predicted |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27c | 0.412 | 0.253 | 0.084 | 0.473 | 0.178 | 0.107 | 0.033 | 0.191 |
+| ss_1v14_0c | 0.435 | 0.267 | 0.088 | 0.501 | 0.185 | 0.113 | 0.034 | none |
+| ff_1v26_85c | 0.369 | 0.228 | 0.076 | none | 0.165 | 0.098 | 0.030 | none |
+
+All figures are in LSB, in both tables. INL is at the low range (limit 0.75 LSB) and DNL at the high range (limit 0.5 LSB). Every one of the 360 runs meets its limit.
+
+The predicted INL percentiles are those of `python3 sizing/montecarlo.py` (2,000 arrays, seed 1), with a unit sigma of 0.899% at tt and 0.945% at ss. Its medians, 0.243 and 0.254 LSB, agree with the simulated means of both runs. The script has no fast corner, where the unit's sigma is lower. It prints INL only, so the DNL percentile at tt was taken from the same array model with the extractor's DNL, the unit sigma of the high range (0.525%) and the same seed:
+
+```
+python3 - <<'EOF'
+import sys
+sys.path[:0] = ["sizing", "tools"]
+import numpy as np, montecarlo, linearity
+generator = np.random.default_rng(1)
+owner = montecarlo.cell_of_unit()
+steering = np.array([montecarlo.cell_on(code) for code in range(256)])
+worst = []
+for trial in range(2000):
+    cells = np.bincount(owner, weights=1 + 0.005247 * generator.standard_normal(owner.size), minlength=19)
+    worst.append(np.max(np.abs(linearity.endpoint_fit(2 * steering @ cells - cells.sum()).dnl)))
+print(np.percentile(worst, [50, 99]))
+EOF
+```
+
+It printed a median of 0.104 LSB and a 99th percentile of 0.191 LSB. The worst of 30 samples lies near the 97th percentile, so every corner falls where the sizing puts it.
