@@ -17,11 +17,11 @@ RC5 CODEALL CODE5 1k
 RC6 CODEALL CODE6 1k
 RC7 CODEALL CODE7 1k
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 * ngspice cuts trtol to 1 when XSPICE devices are present, which doubles the time points;
-* the default of 7 holds for the analog blocks here
-set xtrtol=7
+* 14, twice the default, moves power_mw by 0.06% against 7 in fewer iterations (doc/notes/bench-cpu.md)
+set xtrtol=14
 save i(vdd) v(vdd)
 tran 50p 2500n 0 1n
 meas tran supply_avg avg i(vdd) from=500n to=2500n

@@ -21,11 +21,11 @@ RC6 CODEIN6 CODE6 1k
 VC7 CODEIN7 0 PULSE(0 {vdd} 2600n 100p 100p 2559.9n 5120n)
 RC7 CODEIN7 CODE7 1k
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 * ngspice cuts trtol to 1 when XSPICE devices are present, which doubles the time points;
-* the default of 7 holds for the analog blocks here
-set xtrtol=7
+* 14, twice the default, reads every code as 7 does in fewer iterations (doc/notes/bench-cpu.md)
+set xtrtol=14
 save i(vmp) i(vmn)
 tran 50p 5190n 0 1n
 linearize i(vmp) i(vmn)

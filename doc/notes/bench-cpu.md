@@ -15,3 +15,45 @@ Each figure is the wall time of one ngspice run on one thread, from its deck fil
 | latch | none | 100 to 140 s CPU, from plain ngspice runs | every corner | 4 |
 
 The ramp and power benches are three and two times over the plan, for the reasons in transient-cost.md. The ramp holds six of the whole run's 53 bench runs and 55 of its 73 CPU minutes, so the whole run is bound by the longest ramp, not by the number of cores, once eight cores are there. On two cores the same run would take about 40 minutes.
+
+## Solver and truncation tolerance of the ramp and power benches
+
+Nearly all of the time of these two benches goes into evaluating the kit's PSP model. A `rusage all` added to a copy of the power deck on the schematic core (commit b2ceccb) gave 193 s of transient analysis, of which 173 s were spent loading the matrix, 10.5 s factoring it and 3.8 s solving it with ngspice's default Sparse 1.3. The time therefore falls only with fewer Newton iterations, and a cheaper solver saves a few percent at most. The pieces below were plain `ngspice -b` runs of copies of the decks that signoff wrote, with the stop time cut.
+
+Both decks now run with two changes:
+
+- `.option klu`. KLU factored and solved the same run in 7.6 s in place of 14.2 s and printed the same power_mw to all six digits, with the same iteration count. The kit's own `.spiceinit` warns that KLU does not work for every simulation, so the figures were compared on every run below.
+- `set xtrtol=14` in place of 7. This doubles only the local truncation error tolerance, and reltol stays at 1e-3 for Newton's method. In a 1.3 us piece of the ramp (codes 0 to 60, tt_1v20_27c, high range, schematic core) the transient iterations fell from 17,614 to 14,875, the rejected time points from 691 to 327 and the CPU time, with KLU, from 93 to 64 s, and every code read the same to the printed digit. A trtol of 20 saved only 5% more iterations in the same piece, and no time.
+
+The ramp reads settled levels 15 and 19.9 ns after each switching edge, so it is insensitive to how finely the edges are resolved. The power bench integrates the supply current over the edges. In a 700 ns piece of the power deck (schematic core, average from 300 to 700 ns) the old settings read 0.16% above a reference run at reltol 1e-4 (0.750920 against 0.749709 mW), and trtol 14 read 0.05% above the old settings.
+
+### Before and after
+
+Each pair was run on the drawn core's C-only extraction, from two copies of the tree at the same commit that differ only in the two decks, three of these runs at a time on the shared 8-core machine. The command was, from the copy's root,
+
+```
+signoff sim signoff/odisyn.toml ramp --corner CORNER --at range_high=RANGE
+signoff sim signoff/odisyn.toml power --corner tt_1v20_27c --at range_high=1
+```
+
+CPU is the user and system time of the whole command, which includes the post script. The figures are those printed by `tools/linearity.py` and by the power deck.
+
+| Commit | Bench | Corner, range | CPU before | CPU after | Figures before | Figures after |
+|---|---|---|---|---|---|---|
+| 8adda11 | ramp | tt_1v20_27c, high | 562 s | 441 s | wrong_codes 0, full_scale_error_pct 0.358908 | 0, 0.358908 |
+| 8adda11 | ramp | tt_1v20_27c, low | 561 s | 460 s | 0, 0.512757 | 0, 0.512757 |
+| 8adda11 | ramp | ss_1v14_0c, high | 575 s | 485 s | 0, 0.574649 | 0, 0.574649 |
+| 8adda11 | ramp | ss_1v14_0c, low | 603 s | 456 s | 0, 0.386545 | 0, 0.386545 |
+| 8adda11 | power | tt_1v20_27c, high | 335 s | 237 s | power_mw 0.749223 | 0.749640 |
+| 5d80cbd | ramp | tt_1v20_27c, high | 669 s | 501 s | 0, 0.358908 | 0, 0.358908 |
+| 5d80cbd | power | tt_1v20_27c, high | 370 s | 268 s | 0.749223 | 0.749640 |
+
+In every ramp pair, I+ minus I- at each code, in both ramp_end.txt and ramp_middle.txt, differed by at most 1 nA, the last printed digit at the high range. The power figure moved by 0.056%. The ramp costs 16 to 25% less CPU and the power bench 28 to 29% less. Commit 5d80cbd draws the bias one instance a unit (1,629 MOS devices in place of 1,458), which explains its longer runs. The `minutes` in `signoff/odisyn.toml` were left as they were.
+
+### Tried and not taken
+
+| Change | Effect | Reason |
+|---|---|---|
+| tmax of 5 ns in place of 1 ns | 4% fewer iterations on the power piece, 7% on the ramp piece | moved the ramp's end readings by up to 3.5 nA, 2 nA on average |
+| trapezoidal integration | 19% less time on the ramp piece of the schematic core, power 0.16% lower, and 7% more time than gear with trtol 14 on a ramp piece of the extracted core | no gain once trtol is 14 |
+| reltol 2e-3 | the same time points as trtol 14 | loosens Newton's tolerance as well |
