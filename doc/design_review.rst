@@ -53,8 +53,8 @@ The plan was reviewed against the specification before design work, by reading a
      - CI time left out the planted faults, the builds and the extraction.
      - medium
      - Faults are aimed at one-run rows; each bench's minutes come from its measured CPU time.
-     - bench CPU table in ``doc/notes/bench-cpu.md``; the first whole CI run's wall time
-     - fixed for the benches built; faults open
+     - bench CPU table in ``doc/notes/bench-cpu.md``; the whole run's wall time; the two planted faults built so far rerun fs_ratio (three runs of 10 s) and LVS
+     - fixed for the benches and faults built; the model and logic faults open
    * - R8
      - High to low starts 765 low-range LSB away and needs 7.3 time constants of VBP; switching the NMOS units by their gates would share charge with the mirror gate.
      - low
@@ -72,4 +72,62 @@ The plan was reviewed against the specification before design work, by reading a
      - medium
      - The ramp counts code 0 or code 255 as wrong when either endpoint of I+ minus I- lies more than 3% from -382.5 uA and +382.5 uA (high range) or -95.6 uA and +95.6 uA (low range), and prints the full scale.
      - row full_scale of the project's configuration and the ramp's wrong codes; the extractor's tests of a 17% low full scale at both ranges; a copy with a 6-unit reference diode, see the full-scale note
+     - fixed
+
+Review of the whole circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and notes, by running ``.ci/run`` on a clean clone on a second machine of the same kind, and by rerunning benches outside CI. The findings and the crossings of the specification's ranges are entered below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - ``.ci/run`` ended in SIGNOFF FAIL on a second machine: the ramps at tt_1v20_27c (high range) and ff_1v26_85c and the power bench passed time-outs set 30% above one machine's run times.
+     - high
+     - Every bench's ``minutes`` is at least three times its longest run measured with eight runs at a time; the ramp and power benches run on the sparse solver (KLU) with a wider truncation tolerance, shown not to move wrong_codes, full_scale or power.
+     - ``doc/notes/bench-cpu.md``: the whole run on the extracted core, 1,009 s on eight cores, longest ramp 642 s (``minutes`` 33), power 294 s (15); ramp CPU 16 to 25% lower and power 28 to 29% lower with the same figures
+     - fixed
+   * - S2
+     - The bias drew its groups with ``m=``, so each group took the W and L draw of a single unit, and the high-range full scale spread from 374.5 to 393.4 uA over ten samples a corner.
+     - medium
+     - Every bias group is drawn one instance a unit.
+     - fsratio with 50 samples at tt_1v20_27c: full-scale sigma 1.12% before and 0.89% after, ratio 3.958 to 4.014 over ten samples a corner (``doc/notes/bias-mismatch.md``)
+     - fixed
+   * - S3
+     - The core's header gave the cascode as 1u/0.25u and the switches as 0.5u/0.13u per LSB, where the generator writes 2u and 1u.
+     - low
+     - Each size comment states the size beside it with its reason.
+     - ``spice/odisyn_core.py``
+     - fixed
+   * - S4
+     - The linearity and fsratio benches drove the switch gates from ideal sources.
+     - low
+     - Each gate is fed through the on-resistance of the latch's driver.
+     - linearity at both ranges with two samples and fsratio at tt_1v20_27c: every figure the same to the printed digit (``doc/notes/gate-drive.md``)
+     - fixed
+   * - S5
+     - The switch gates swing rail to rail: an 88 mV common-node dip and a 120 uA kick the wrong way for 0.3 ns at ss_1v14_0c, and the IOUTP switch 90 mV into triode at mos_ff, 1.14 V, 85 C with its cascode 140 mV clear.
+     - low
+     - None yet. No row misses; a reduced gate swing would need a second supply in the latch driver.
+     - settle bench prints the dip (79 mV on the extracted core at ss_1v14_0c); crossings: switch at -95 mV and cascode at 136 mV at mos_ff, 1.14 V, 85 C
+     - open
+   * - S6
+     - The settle step decayed with 1.22 ns per output against the plan's 1.15 ns, because the switch drains add about 220 fF to each 1 pF load.
+     - low
+     - The settle bench prints the fitted output time constant and the delay from the switching CLK edge, for the model.
+     - settle at ss_1v14_0c, high range: 1.203 ns and 0.508 ns on the extracted core, 1.153 ns and 0.516 ns on the schematic core, settling 8.82 ns against 15 ns (``doc/notes/settle-step.md``)
+     - fixed; the 1.15 ns budget is exceeded by 5% on the extracted core, with settling met
+   * - X1
+     - Crossings of the ranges (mos_ss at 1.14 V and 85 C and at 1.26 V and 0 C, mos_ff at 1.14 V and 85 C and at 1.26 V and 0 C) were never run.
+     - medium
+     - fsratio, rangestep, headroom, linearity with two samples, latch and resetlatch run at each crossing (``make crossings``). The IP has no kit resistor or capacitor, so passives against transistors applies only to the loads, which are ideal by design.
+     - ``doc/notes/crossings.md``: every row and budget met; smallest margin 56 mV on the cascode at mos_ss, 1.14 V, 85 C; the latch closes 58.7 ps after CLK rises at worst
      - fixed

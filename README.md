@@ -26,42 +26,81 @@ odisyn is a signed-weight synapse current DAC for the analog multiply-accumulate
 
 ## Results
 
-Every figure below is from the schematic with estimated wiring loads and junction areas, simulated in ngspice by `signoff run signoff/odisyn.toml` over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples a corner on the linearity rows. No figure is from an extracted layout or from the model yet.
+The figures below come from the whole sign-off run `signoff run signoff/odisyn.toml` over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples a corner on the linearity rows. In every bench the core is the C-only extraction of the drawn core (`build/layout/odisyn_core.gds`), while the bias generator, the latches and the kit inverters on the decoded lines are schematics with the kit's junction estimates, and the logic runs through d_cosim. No figure is from the model yet.
 
-| Row | Limit | Figure | Where |
+| Row | Limit | Figure | Where | From |
+|---|---|---|---|---|
+| function_tt, wrong codes of a ramp through the logic | 0 | 0 at both ranges | tt_1v20_27c | extracted core |
+| function, wrong codes of a ramp through the logic | 0 | 0 at both ranges | every corner | extracted core |
+| full_scale (the project's own row), I+ minus I- at codes 0 and 255 | 3% | 1.79% at most (380.3 to 388.3 uA and 95.3 to 97.3 uA) | every corner | extracted core |
+| inl_low, max abs INL, low range | 0.75 LSB | 0.187 to 0.439 LSB, 15 samples | every corner | extracted core |
+| dnl_high, max abs DNL, high range | 0.5 LSB | 0.077 to 0.132 LSB, 15 samples | every corner | extracted core |
+| fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner | extracted core |
+| settling to 0.5 LSB after a full-scale step, high range | 15 ns | 8.82 ns | ss_1v14_0c | extracted core |
+| range_change, full-scale error 1 us after RANGE moves | 0.5 LSB | 4e-7 LSB | ss_1v14_0c | extracted core |
+| power, high range, 50 MS/s | 1.3 mW | 0.750 mW, without the register and decoder | tt_1v20_27c | extracted core |
+| core_area (reported, not binding) | none | 14,547 um2 (145.2 um by 100.2 um) | | drawn core |
+
+The drawn core has its own configuration, `signoff/odisyn_core.toml`, which ends in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match against `spice/odisyn_core.spice`, and its one row, the full-scale ratio of the extracted core with the schematic bias, 3.989 to 3.994 over the three corners. Its planted fault (every unit's drain on the first track of its row) is caught by LVS, and the planted bias fault of `signoff/odisyn.toml` (a range switch tied on) by fs_ratio at every corner.
+
+The settle bench fits the tail of the full-scale step at ss_1v14_0c, high range, for the model. It is given for the extracted core (the whole run above) and for the schematic core, which has no wiring estimates any more (`signoff sim signoff/odisyn.toml settle --corner ss_1v14_0c --schematic --samples 0 --at range_high=1`):
+
+| Core | Output time constant | Delay from the CLK falling edge to 2% of the step | Settling to 0.5 LSB |
 |---|---|---|---|
-| function_tt, wrong codes of a ramp through the logic | 0 | 0 at both ranges | tt_1v20_27c |
-| function, wrong codes of a ramp through the logic | 0 | 0 at both ranges | every corner |
-| full_scale (the project's own row), I+ minus I- at codes 0 and 255 | 3% | 1.8% at most (380.2 to 388.2 uA and 95.2 to 97.3 uA) | every corner |
-| inl_low, max abs INL, low range | 0.75 LSB | 0.110 to 0.381 LSB, 15 samples | every corner |
-| dnl_high, max abs DNL, high range | 0.5 LSB | 0.059 to 0.124 LSB, 15 samples | every corner |
-| fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner |
-| settling to 0.5 LSB after a full-scale step, high range | 15 ns | 9.0 ns | ss_1v14_0c |
-| range_change, full-scale error 1 us after RANGE moves | 0.5 LSB | 3e-6 LSB (0.016 LSB at 0.6 us) | ss_1v14_0c |
-| power, high range, 50 MS/s | 1.3 mW | 0.751 mW, without the register and decoder | tt_1v20_27c |
+| extracted | 1.203 ns | 0.508 ns | 8.82 ns |
+| schematic | 1.153 ns | 0.516 ns | 8.50 ns |
 
-The rows of the real-number model, the logic's bench and reset test, and the logic's flow are not built yet. They and the unbuilt parts (the drawn core, the model, the planted faults) are listed in `signoff/pending` with their reasons, so the sign-off ends in SIGNOFF OPEN.
+The fs_ratio and full_scale rows are judged without mismatch. Over mismatch the bias moves the current of every cell together, which the endpoint fit of the INL rows takes out, but the full scale and the ratio move with it. Ten mismatch samples a corner of `signoff sim signoff/odisyn.toml fsratio --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 10` gave, on the schematic core:
 
-The ramp at tt_1v20_27c, read at the end of each code's cycle, is plotted below (`make`). Its INL without mismatch stays within 0.002 LSB.
+| Corner | Full scale, high range | Full scale, low range | Ratio |
+|---|---|---|---|
+| tt_1v20_27c | 376.0 to 389.8 uA | 94.28 to 97.50 uA | 3.958 to 4.014 |
+| ss_1v14_0c | 371.9 to 386.7 uA | 93.27 to 96.79 uA | 3.954 to 4.014 |
+| ff_1v26_85c | 381.6 to 393.4 uA | 95.77 to 98.47 uA | 3.959 to 4.006 |
+
+The sigma of the high-range full scale is 0.89% and that of the ratio 0.020 over 50 samples at tt_1v20_27c (`doc/notes/bias-mismatch.md`). The linearity bench over 30 mismatch samples a corner on seeds that CI does not draw (`make mismatch`) gave a worst INL of 0.549 LSB (low range, ss_1v14_0c) and a worst DNL of 0.191 LSB (high range) on the extracted core, as `doc/notes/mismatch.md` records with the mean and sigma of each corner. The shortest bench of each block met every row at the four crossings of the supply and temperature ranges with the process corners (`make crossings`, `doc/notes/crossings.md`).
+
+The rows of the real-number model, the logic's bench and reset test, and the logic's flow are not built yet. They and the parts not built yet (the model, the logic's testbench, reset test and flow, the logic's share of power and two of the planted faults) stand in `signoff/pending` with their reasons, so the sign-off of `signoff/odisyn.toml` ends in SIGNOFF OPEN.
+
+The ramp at tt_1v20_27c on the extracted core, read at the end of each code's cycle, is plotted below (`make`). Its INL without mismatch stays within 0.001 LSB.
 
 ![Ramp at the high range, tt_1v20_27c](doc/ramp_high_tt.png)
 
 The low range is in `doc/ramp_low_tt.png`.
 
+## Layout
+
+`layout/odisyn_core.py` draws odisyn_core with gdstk from the kit's PCells, which KLayout writes one call at a time (`layout/pcell.py`). The 255 units and one spare fill a 16 by 16 grid inside a ring of 68 dummy units, all in one orientation, at a pitch of 6.0 um by 5.2 um. Each unary cell is split into four groups of four units, one in each quadrant and mirrored about both centre lines, and the binary cells and the spare fill the centre. The thermometer order of the unary cells keeps the running sum of their errors under a quadratic gradient near zero. Every row has an NWell tie below it and its VBP rail above it, and up to six tracks over the drains carry the row's cell nets to a bus of 19 lines beside the array. Each cell's cascode and switch pair sit in a strip of their own beside the bus, and the switch gate lines never cross the array. Dummies have gate, source and drain on VDD.
+
+![The drawn core and its placement](doc/odisyn_core_layout.png)
+
+A linear or quadratic gradient of 1% across the array would cause this INL (`make gradient`):
+
+| Placement | Linear, edge to edge, worst direction | Quadratic, centre to corner |
+|---|---|---|
+| drawn | 0.0007 LSB | 0.161 LSB |
+| row by row | 0.677 LSB | 0.228 LSB |
+
+The extraction holds every finger as a device of its own, 835 devices against the schematic's 313, so the transient benches cost more CPU on the drawn core (`doc/notes/layout.md`, `doc/notes/bench-cpu.md`).
+
 ## Tools
 
 The project needs the sign-off command `signoff`, which judges every row of the specification against the locked limits in `signoff/odisyn.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`, Verilator (through ngspice's `vlnggen` script), GNU make and Python 3.11 with the packages in `requirements.txt`.
+It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Verilator (through ngspice's `vlnggen` script), KLayout for the kit's PCells, GNU make and Python 3.11. `make` installs the pinned Python packages of `requirements.txt` (gdstk among them) into the `python3` on the PATH before anything else.
 
 ## Building and testing
 
 | Command | Does |
 |---|---|
-| `make build` | builds the logic's d_cosim library from the SystemVerilog, and writes the core netlist and the sizing tables from their generators |
+| `make build` | installs the pinned Python packages, builds the logic's d_cosim library from the SystemVerilog, writes the core netlist and the sizing tables from their generators, and draws the core |
 | `make test` | the project's tests (pytest): the INL/DNL extractor and the logic under d_cosim |
 | `make` | the ramp at tt_1v20_27c at both ranges, then `doc/ramp_high_tt.png` and `doc/ramp_low_tt.png` |
+| `make layout` | `build/layout/odisyn_core.gds` and `doc/odisyn_core_layout.png` |
+| `make gradient` | the INL that a gradient across the array causes, for the drawn placement and a row-by-row one |
 | `make sizing` | the unit sizing bound and the Monte Carlo of the array |
+| `make mismatch` | the linearity bench with 30 mismatch samples a corner, outside CI |
+| `make crossings` | the shortest bench of each block at the four crossings of the supply and temperature ranges, outside CI |
 | `make headroom`, `make resetlatch` | the design checks that no row uses |
 | `.ci/run` | everything above that CI needs, then `signoff run` on each configuration in `signoff/` |
 
@@ -71,8 +110,8 @@ It also needs ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT/ihp-sg13g2`
 |---|---|---|
 | odisyn_logic | `rtl/odisyn_logic.sv` | 8-bit input register and 2+2 row-column thermometer decoder; run in ngspice through d_cosim and Verilator (`rtl/odisyn_logic_cosim.sv`, `spice/odisyn_logic_cosim.spice`) |
 | odisyn_latch | `spice/odisyn_latch.spice` | make-before-break retiming latch with its switch drivers, used 19 times |
-| odisyn_core | `spice/odisyn_core.spice`, written by `spice/odisyn_core.py` | 255 unit sources as separate instances, 19 cascodes, 19 switch pairs |
-| odisyn_bias | `spice/odisyn_bias.spice` | cascoded NMOS mirror from IREF whose ratio 48:12 RANGE switches in the drains, cascoded PMOS master of 64 units (VBP), VBC diode with a current that RANGE switches too |
+| odisyn_core | `spice/odisyn_core.spice`, written by `spice/odisyn_core.py`; drawn by `layout/odisyn_core.py` | 255 unit sources as separate instances and a spare, 19 cascodes, 19 switch pairs |
+| odisyn_bias | `spice/odisyn_bias.spice` | cascoded NMOS mirror from IREF whose ratio 48:12 RANGE switches in the drains, cascoded PMOS master of 64 units (VBP), VBC diode with a current that RANGE switches too; every group drawn one instance a unit |
 | odisyn | `spice/odisyn.spice` | top level joining the three analog blocks |
 
 The unit source is 2.5u/4.5u. At the low range, where its gm/ID is highest, it gives sigma(I)/I of 0.899% at tt_1v20_27c and 0.945% at ss_1v14_0c against bounds of 0.91% and 1.0%, and its VDSAT at the high range is 0.22 V at ss_1v14_0c against 0.24 V (`python3 sizing/unit.py`, from the tables of `python3 sizing/tables.py`). A Monte Carlo of 2,000 arrays with that unit puts the 99th percentile of max abs INL at 0.47 LSB at tt and 0.50 LSB at ss, low range (`python3 sizing/montecarlo.py`).

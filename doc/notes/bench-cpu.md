@@ -1,20 +1,24 @@
 # Bench CPU time
 
-Each figure is the wall time of one ngspice run on one thread, from its deck file to its log, in the whole run `signoff run signoff/odisyn.toml` on an 8-core machine with eight runs at a time. That run took 11.7 minutes of wall time and 73 CPU minutes. Benches that no row runs at the typical corner are given at the corner of their row. Each bench's `minutes` in `signoff/odisyn.toml` is its longest run here plus 30%, rounded up.
+Each figure is the wall time of one ngspice run on one thread, from its deck file to its log, on the 8-core machine with eight runs at a time. The first six rows come from the whole run `signoff run signoff/odisyn.toml` with the extracted core in every bench, the bias drawn one instance a unit and the ramp and power benches on KLU (commit cf41927, with longer time-outs for that run). That run took 1,009 s of wall time. The benches that no row runs were run together, eight runs at a time, by `signoff sim signoff/odisyn.toml latch --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 0`, `resetlatch --corner ss_1v14_0c,ff_1v26_85c --at range_high=1 --samples 0`, `headroom --corner ss_1v14_0c --schematic --at range_high=0,1 --samples 0` and `settle --corner ss_1v14_0c --schematic --samples 0 --at range_high=1`. Each bench's `minutes` in `signoff/odisyn.toml` is at least three times its longest run here, because it only guards against a hung run and a second machine of the same kind ran the ramp 30% slower.
 
-| Bench | Plan's CPU budget | Measured | Corner | minutes |
+| Bench | Plan's CPU budget | Measured, longest run | Runs | minutes |
 |---|---|---|---|---|
-| ramp | 180 s | 544 to 549 s (507 to 575 s over the corners) | tt_1v20_27c | 13 |
-| linearity | 60 s | 15 to 27 s (up to 43 s at ff_1v26_85c, high range) | tt_1v20_27c | 2 |
-| fsratio | 20 s | 4 s | tt_1v20_27c | 1 |
-| settle | 60 s | 102 s | ss_1v14_0c | 3 |
-| rangestep | 120 s | 22 s | ss_1v14_0c | 1 |
-| power | 180 s | 311 s | tt_1v20_27c | 7 |
-| headroom | 20 s | about 5 s, from `signoff sim` | ss_1v14_0c | 1 |
-| resetlatch | 20 s | about 18 s, from `signoff sim` | ss_1v14_0c | 1 |
-| latch | none | 100 to 140 s CPU, from plain ngspice runs | every corner | 4 |
+| ramp | 180 s | 642 s (595 to 642 s) | 6, every corner and range | 33 |
+| power | 180 s | 294 s | tt_1v20_27c | 15 |
+| settle | 60 s | 136 s | ss_1v14_0c | 7 |
+| linearity | 60 s | 107 s (48 to 107 s, the longest at ff_1v26_85c, high range) | 30 | 6 |
+| rangestep | 120 s | 31 s | ss_1v14_0c | 2 |
+| fsratio | 20 s | 10 s | every corner | 1 |
+| latch | none | 68 s | every corner | 4 |
+| resetlatch | 20 s | 20 s | ss_1v14_0c and ff_1v26_85c | 2 |
+| headroom | 20 s | 4 s | ss_1v14_0c, both ranges | 1 |
 
-The ramp and power benches are three and two times over the plan, for the reasons in transient-cost.md. The ramp holds six of the whole run's 53 bench runs and 55 of its 73 CPU minutes, so the whole run is bound by the longest ramp, not by the number of cores, once eight cores are there. On two cores the same run would take about 40 minutes.
+The fsratio bench of `signoff/odisyn_core.toml` is the same deck on the same extracted core, and keeps 1 minute.
+
+The ramp and power benches are three and two times over the plan, for the reasons in transient-cost.md, and the drawn core made them dearer (layout.md). The ramp holds six of the whole run's 42 bench runs, so the whole run is bound by the longest ramp once eight cores are there. On two cores the same run would take about 55 minutes (6,300 s of run time shared by two).
+
+Before the drawn core, on the schematic core with the estimated wiring and the bias drawn with `m=`, the same whole run took 11.7 minutes, the ramp 544 to 575 s a run, linearity 15 to 43 s, settle 102 s, power 311 s and rangestep 22 s.
 
 ## Solver and truncation tolerance of the ramp and power benches
 
