@@ -38,6 +38,7 @@ LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 # unit tile: device at the tile origin, its tie below, its gate rail above
 UNIT = {"w": "2.5u", "l": "4.5u", "ng": "1"}
 UNIT_W = 2.5
+UNIT_ACTIVE = 5.18
 UNIT_PITCH_X = 6.0
 UNIT_PITCH_Y = 5.2
 UNIT_GATE_X = 2.59
@@ -54,13 +55,11 @@ STRIP_PITCH = 5.2
 STRIP_GAP = 1.0
 
 TIE_BELOW = 1.6
-TIE_HEIGHT = 1.0
 TIE_METAL = (0.03, 0.97)
 TRACK_PITCH = 0.42
 TRACK_FIRST = 0.25
 TRACK_WIDTH = 0.2
 BUS_PITCH = 0.42
-RAIL = (0.08, 0.34)
 
 
 def cascode_size(cell):
@@ -72,7 +71,7 @@ def switch_size(cell):
     return width, max(1, int(width // FINGER_W))
 
 
-def fmt(value):
+def microns(value):
     return f"{value:g}u"
 
 
@@ -198,16 +197,13 @@ class Drawing:
         number, kind = LABEL[layer]
         self.top.add(gdstk.Label(text, (x, y), layer=number, texttype=kind))
 
+    def cut(self, layer, x, y):
+        self.rect(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
     def via1(self, x, y):
         """Via1 onto a 0.16 um Metal1 stripe, widened under the via."""
         self.rect(METAL1, x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-        self.rect(VIA1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def via2(self, x, y):
-        self.rect(VIA2, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-    def via3(self, x, y):
-        self.rect(VIA3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        self.cut(VIA1, x, y)
 
     def pad3(self, x, y):
         self.rect(METAL3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -229,7 +225,7 @@ class Drawing:
 def tie(drawing, x0, x1, y):
     """An NWell tie of the kit from x0 to x1 with its bottom edge at y; returns its Metal1 band."""
     length = round(x1 - x0, 2)
-    drawing.place(pcell("ntap1", {"w": fmt(length), "l": "1u"}), x0, y)
+    drawing.place(pcell("ntap1", {"w": microns(length), "l": "1u"}), x0, y)
     return y + TIE_METAL[0], y + TIE_METAL[1]
 
 
@@ -244,7 +240,7 @@ def draw(place):
     unit = pcell("pmos", UNIT)
     columns = SIDE + 2
     width = columns * UNIT_PITCH_X
-    right = width - (UNIT_PITCH_X - 5.18)
+    right = width - (UNIT_PITCH_X - UNIT_ACTIVE)
 
     # bus of the 19 cell nets beside the array
     bus_x = right + 1.5
@@ -257,7 +253,7 @@ def draw(place):
         y = row * UNIT_PITCH_Y
         low, high = tie(drawing, 0.0, right, y - TIE_BELOW)
         drawing.rect(METAL1, vdd_x - 0.3, low, 0.3, high)
-        drawing.rect(VIA1, vdd_x - 0.095, (low + high) / 2 - 0.095, vdd_x + 0.095, (low + high) / 2 + 0.095)
+        drawing.cut(VIA1, vdd_x, (low + high) / 2)
         if row == columns:
             break
         gate_y = y + UNIT_W + 0.1
@@ -287,12 +283,12 @@ def draw(place):
             first = min(column * UNIT_PITCH_X for column in range(columns)
                         if 0 < column <= SIDE and place.get((column - 1, row - 1)) == cell)
             drawing.hline(METAL2, first + UNIT_DRAIN_X - 0.2, bus[cell] + 0.145, y + offset)
-            drawing.via2(bus[cell], y + offset)
+            drawing.cut(VIA2, bus[cell], y + offset)
         if 0 < row <= SIDE:
             # VBP rail over the inner units, reached from the left on Metal2 over the dummy
             rail_x0, rail_x1 = UNIT_PITCH_X + UNIT_GATE_X - 0.3, SIDE * UNIT_PITCH_X + UNIT_GATE_X + 0.3
             drawing.rect(METAL1, rail_x0, gate_y + 0.42, rail_x1, gate_y + 0.68)
-            drawing.rect(VIA1, rail_x0 + 0.105, gate_y + 0.455, rail_x0 + 0.295, gate_y + 0.645)
+            drawing.cut(VIA1, rail_x0 + 0.2, gate_y + 0.55)
             drawing.hline(METAL2, vbp_x - 0.15, rail_x0 + 0.35, gate_y + 0.55)
     top_y = columns * UNIT_PITCH_Y - TIE_BELOW + 1.0
     bottom_y = -TIE_BELOW - 1.0
@@ -317,12 +313,12 @@ def draw(place):
         y = bottom_strip + cell * STRIP_PITCH
         low, high = tie(drawing, cascode_x - 0.5, strip_right, y - TIE_BELOW)
         drawing.rect(METAL1, strip_right - 1.0, low, right_vdd_x + 0.3, high)
-        drawing.rect(VIA1, right_vdd_x - 0.095, (low + high) / 2 - 0.095, right_vdd_x + 0.095, (low + high) / 2 + 0.095)
+        drawing.cut(VIA1, right_vdd_x, (low + high) / 2)
         source_y, common_y = y + TRACK_FIRST, y + TRACK_FIRST + TRACK_PITCH
 
         # cascode: sources to the cell net, drains to the common node
         cascode_width, cascode_fingers = cascode_size(cell)
-        drawing.place(pcell("pmos", {"w": fmt(cascode_width), "l": fmt(CASCODE_L), "ng": str(cascode_fingers)}),
+        drawing.place(pcell("pmos", {"w": microns(cascode_width), "l": microns(CASCODE_L), "ng": str(cascode_fingers)}),
                       cascode_x, y)
         xs, pitch = stripes(cascode_fingers, CASCODE_L)
         for index, x in enumerate(xs):
@@ -330,26 +326,26 @@ def draw(place):
         gates = [cascode_x + x + pitch / 2 for x in xs[:-1]]
         drawing.poly_contacts(y + FINGER_W + 0.18, gates)
         drawing.rect(METAL1, vbc_x - 0.3, y + FINGER_W + 0.25, min(gates), y + FINGER_W + 0.51)
-        drawing.rect(VIA1, vbc_x - 0.095, y + FINGER_W + 0.285, vbc_x + 0.095, y + FINGER_W + 0.475)
+        drawing.cut(VIA1, vbc_x, y + FINGER_W + 0.38)
         drawing.hline(METAL2, stack_x - 0.2, cascode_x + xs[-2 if len(xs) % 2 == 0 else -1] + 0.145, source_y)
-        drawing.via2(stack_x, source_y)
+        drawing.cut(VIA2, stack_x, source_y)
         drawing.pad3(stack_x, source_y)
-        drawing.via3(stack_x, source_y)
+        drawing.cut(VIA3, stack_x, source_y)
         drawing.hline(METAL4, bus[cell] - 0.145, stack_x + 0.145, source_y)
-        drawing.via3(bus[cell], source_y)
+        drawing.cut(VIA3, bus[cell], source_y)
         bus_span[cell].append(source_y)
 
         # switches: sources to the common node, drains to the outputs
         switch_width, switch_fingers = switch_size(cell)
         xs, pitch = stripes(switch_fingers, SWITCH_L)
-        device = pcell("pmos", {"w": fmt(switch_width), "l": fmt(SWITCH_L), "ng": str(switch_fingers)})
+        device = pcell("pmos", {"w": microns(switch_width), "l": microns(SWITCH_L), "ng": str(switch_fingers)})
         for origin, output_x, gate_name in ((positive_x, outp_x, f"SWP{cell}"), (negative_x, outn_x, f"SWN{cell}")):
             drawing.place(device, origin, y)
             for index, x in enumerate(xs):
                 drawing.via1(origin + x, common_y if index % 2 == 0 else source_y)
             drain_end = origin + max(xs[1::2]) + 0.3
             drawing.hline(METAL2, min(origin + xs[1], output_x) - 0.145, max(drain_end, output_x + 0.145), source_y)
-            drawing.via2(output_x, source_y)
+            drawing.cut(VIA2, output_x, source_y)
             gates = [origin + x + pitch / 2 for x in xs[:-1]]
             drawing.poly_contacts(y + min(switch_width, FINGER_W) + 0.18, gates)
             drawing.label(METAL1, gate_name, gates[0], y + min(switch_width, FINGER_W) + 0.38)
@@ -370,9 +366,9 @@ def draw(place):
 
     # supply joined under everything on Metal4
     for x in (vdd_x, right_vdd_x):
-        drawing.via2(x, bottom_y)
+        drawing.cut(VIA2, x, bottom_y)
         drawing.pad3(x, bottom_y)
-        drawing.via3(x, bottom_y)
+        drawing.cut(VIA3, x, bottom_y)
     drawing.hline(METAL4, vdd_x - 0.2, right_vdd_x + 0.2, bottom_y, 0.4)
 
     # one well under every device and tie
