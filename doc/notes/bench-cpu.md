@@ -18,6 +18,8 @@ The fsratio bench of `signoff/odisyn_core.toml` is the same deck on the same ext
 
 The ramp and power benches are three and two times over the plan, for the reasons in transient-cost.md, and the drawn core made them dearer (layout.md). The ramp holds six of the whole run's 42 bench runs, so the whole run is bound by the longest ramp once eight cores are there. On two cores the same run would take about 55 minutes (6,300 s of run time shared by two).
 
+`.ci/run` on a clean clone with an empty HOME took 929 s on the same machine, 840 s of it in the spec check of `signoff/odisyn.toml`.
+
 Before the drawn core, on the schematic core with the estimated wiring and the bias drawn with `m=`, the same whole run took 11.7 minutes, the ramp 544 to 575 s a run, linearity 15 to 43 s, settle 102 s, power 311 s and rangestep 22 s.
 
 ## Solver and truncation tolerance of the ramp and power benches
