@@ -12,8 +12,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 
 from linearity import endpoint_fit  # noqa: E402
+from montecarlo import cell_on  # noqa: E402
 from odisyn_core import CELLS, SIDE, UNIT_PITCH_X, UNIT_PITCH_Y, placement, row_by_row  # noqa: E402
 
 # a 1 % change of unit current from edge to edge, or from the centre to a corner
@@ -48,15 +50,11 @@ def cell_currents(place, units):
     return currents
 
 
+STEERING = np.array([cell_on(code) for code in range(256)])
+
+
 def difference(currents):
-    """I+ minus I- at every code, with the binary bits on cells 0 to 3 and the thermometer on 4 to 18."""
-    codes = np.arange(256)
-    plus = np.zeros(256)
-    for bit in range(4):
-        plus += ((codes >> bit) & 1) * currents[bit]
-    for step in range(15):
-        plus += ((codes >> 4) > step) * currents[4 + step]
-    return 2 * plus - currents.sum()
+    return 2 * STEERING @ currents - currents.sum()
 
 
 def worst_inl(place, units):

@@ -5,6 +5,7 @@ python3 layout/odisyn_core.py [--png doc/odisyn_core_layout.png]
 """
 
 import argparse
+import importlib.util
 import json
 import os
 import subprocess
@@ -17,7 +18,12 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 PCELLS = BUILD / "pcells"
 
-CELLS = [1, 2, 4, 8] + [16] * 15
+# cell sizes, widths per LSB and fingers come from the netlist's generator, which LVS holds the drawing to
+_spec = importlib.util.spec_from_file_location("core_netlist", ROOT / "spice" / "odisyn_core.py")
+NETLIST = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(NETLIST)
+
+CELLS = NETLIST.CELLS
 UNARY = range(4, 19)
 SIDE = 16
 
@@ -45,8 +51,7 @@ UNIT_GATE_X = 2.59
 UNIT_DRAIN_X = 5.03
 UNIT_SOURCE_X = 0.15
 
-# cascode 2 um and switches 1 um of width per LSB, in fingers of 2 um
-FINGER_W = 2.0
+FINGER_W = NETLIST.FINGER_W
 CASCODE_L = 0.25
 SWITCH_L = 0.13
 
@@ -63,12 +68,13 @@ BUS_PITCH = 0.42
 
 
 def cascode_size(cell):
-    return 2.0 * CELLS[cell], CELLS[cell]
+    width = NETLIST.CASCODE_W * CELLS[cell]
+    return width, NETLIST.fingers(width)
 
 
 def switch_size(cell):
-    width = 1.0 * CELLS[cell]
-    return width, max(1, int(width // FINGER_W))
+    width = NETLIST.SWITCH_W * CELLS[cell]
+    return width, NETLIST.fingers(width)
 
 
 def microns(value):
@@ -235,6 +241,10 @@ def stripes(ng, length):
     return [0.15 + index * pitch for index in range(ng + 1)], pitch
 
 
+def last_source(xs):
+    return xs[(len(xs) - 1) // 2 * 2]
+
+
 def draw(place):
     drawing = Drawing()
     unit = pcell("pmos", UNIT)
@@ -320,14 +330,14 @@ def draw(place):
         cascode_width, cascode_fingers = cascode_size(cell)
         drawing.place(pcell("pmos", {"w": microns(cascode_width), "l": microns(CASCODE_L), "ng": str(cascode_fingers)}),
                       cascode_x, y)
-        xs, pitch = stripes(cascode_fingers, CASCODE_L)
-        for index, x in enumerate(xs):
+        cascode_xs, pitch = stripes(cascode_fingers, CASCODE_L)
+        for index, x in enumerate(cascode_xs):
             drawing.via1(cascode_x + x, source_y if index % 2 == 0 else common_y)
-        gates = [cascode_x + x + pitch / 2 for x in xs[:-1]]
+        gates = [cascode_x + x + pitch / 2 for x in cascode_xs[:-1]]
         drawing.poly_contacts(y + FINGER_W + 0.18, gates)
         drawing.rect(METAL1, vbc_x - 0.3, y + FINGER_W + 0.25, min(gates), y + FINGER_W + 0.51)
         drawing.cut(VIA1, vbc_x, y + FINGER_W + 0.38)
-        drawing.hline(METAL2, stack_x - 0.2, cascode_x + xs[-2 if len(xs) % 2 == 0 else -1] + 0.145, source_y)
+        drawing.hline(METAL2, stack_x - 0.2, cascode_x + last_source(cascode_xs) + 0.145, source_y)
         drawing.cut(VIA2, stack_x, source_y)
         drawing.pad3(stack_x, source_y)
         drawing.cut(VIA3, stack_x, source_y)
@@ -349,8 +359,7 @@ def draw(place):
             gates = [origin + x + pitch / 2 for x in xs[:-1]]
             drawing.poly_contacts(y + min(switch_width, FINGER_W) + 0.18, gates)
             drawing.label(METAL1, gate_name, gates[0], y + min(switch_width, FINGER_W) + 0.38)
-        cascode_drain = cascode_x + stripes(cascode_fingers, CASCODE_L)[0][1]
-        drawing.hline(METAL2, cascode_drain - 0.145, negative_x + xs[-1 if len(xs) % 2 == 1 else -2] + 0.145, common_y)
+        drawing.hline(METAL2, cascode_x + cascode_xs[1] - 0.145, negative_x + last_source(xs) + 0.145, common_y)
 
     strip_top = bottom_strip + (len(CELLS) - 1) * STRIP_PITCH + FINGER_W + 1.2
     drawing.vline(METAL2, vbc_x, 0.0, strip_top, 0.3)
