@@ -4,14 +4,16 @@ SLOW := ss_1v14_0c
 FAST := ff_1v26_85c
 RAMP_RUNS := build/signoff/odisyn.sim.ramp/spec/ramp
 PACKAGES := build/packages.stamp
+FLOW_DIR := build/flow
+KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 include logic.mk
 
-.PHONY: all build generated check-generated test ramp plot sizing headroom resetlatch mismatch crossings layout gradient clean
+.PHONY: all build generated check-generated flow test ramp plot datasheet-plots sizing headroom resetlatch mismatch crossings layout gradient clean
 
 all: ramp plot
 
-build: $(PACKAGES) logic generated layout
+build: $(PACKAGES) logic generated layout flow
 
 # the pinned Python packages, installed once into the python3 on PATH
 $(PACKAGES): requirements.txt
@@ -27,6 +29,15 @@ generated: $(PACKAGES)
 check-generated: generated
 	git diff --exit-code -- spice/odisyn_core.spice sizing/tables
 
+# the register and decoder through the OpenROAD flow, and their gates as a SPICE subcircuit
+flow: $(FLOW_DIR)/odisyn_logic_gates.spice
+
+$(FLOW_DIR)/odisyn_logic_final.v: rtl/odisyn_logic.sv $(wildcard flow/*)
+	python3 flow/run.py $(FLOW_DIR)
+
+$(FLOW_DIR)/odisyn_logic_gates.spice: $(FLOW_DIR)/odisyn_logic_final.v tools/gates_spice.py
+	python3 tools/gates_spice.py $< $(KIT_CELLS) -o $@
+
 test: $(PACKAGES) logic
 	python3 -m pytest -q -p no:cacheprovider tests
 
@@ -36,6 +47,10 @@ ramp: $(PACKAGES) logic layout
 plot: $(PACKAGES)
 	python3 tools/linearity.py inl $(RAMP_RUNS)/$(TYPICAL)_range_high_1.0/ramp_end.txt --png doc/ramp_high_tt.png
 	python3 tools/linearity.py inl $(RAMP_RUNS)/$(TYPICAL)_range_high_0.0/ramp_end.txt --png doc/ramp_low_tt.png
+
+# the datasheet's plots, from the whole sign-off run and make mismatch
+datasheet-plots: $(PACKAGES)
+	python3 tools/datasheet_plots.py --runs build/signoff/odisyn/spec --mismatch build/mismatch/spec/linearity --out doc
 
 layout: $(PACKAGES)
 	python3 layout/odisyn_core.py --png doc/odisyn_core_layout.png

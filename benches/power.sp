@@ -1,10 +1,13 @@
 odisyn supply power, codes 0 and 255 alternating at 50 MS/s
 
-* d_cosim draws no supply current, so this figure leaves out the register and decoder;
-* it holds the array, bias, latches, switch drivers and the kit inverters on the decoded lines
+* whole DAC: the register and decoder are the flow's routed gates in the kit's transistor cells
+* (make flow), with the latches, switch drivers, bias and array
 
+.include $ROOT/spice/odisyn.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/flow/odisyn_logic_gates.spice
 .include $ROOT/benches/environment.inc
-.include $ROOT/benches/whole_dac.inc
+.include $ROOT/benches/clock_reset.inc
 
 * 0 and 255 in turn from 60 ns
 VCODE CODEALL 0 PULSE(0 {vdd} 60n 100p 100p 19.9n 40n)
@@ -17,16 +20,29 @@ RC5 CODEALL CODE5 1k
 RC6 CODEALL CODE6 1k
 RC7 CODEALL CODE7 1k
 
-.option method=gear reltol=1e-3 klu
+* the logic's own supply current through VMLOGIC
+VMLOGIC VDD VDDLOGIC 0
+XLOGIC CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 VDDLOGIC 0 odisyn_logic_gates
+XDUT IOUTP IOUTN IREF RANGE CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 VDD 0 odisyn
+
+* trtol 14, twice the default, reads power_mw 0.07% higher than 7 and saves a sixth of the run (doc/notes/logic-flow.md)
+.option method=gear reltol=1e-3 klu trtol=14
 .control
-* ngspice cuts trtol to 1 when XSPICE devices are present, which doubles the time points;
-* 14, twice the default, moves power_mw by 0.06% against 7 in fewer iterations (doc/notes/bench-cpu.md)
-set xtrtol=14
-save i(vdd) v(vdd)
+save i(vdd) v(vdd) i(vmlogic) i(vmp) i(vmn)
 tran 50p 2500n 0 1n
 meas tran supply_avg avg i(vdd) from=500n to=2500n
+meas tran logic_avg avg i(vmlogic) from=500n to=2500n
+let array_current = i(vmp) + i(vmn)
+meas tran array_avg avg array_current from=500n to=2500n
 let power = -supply_avg * v(vdd)[0] * 1e3
+let logic = logic_avg * v(vdd)[0] * 1e3
+let array = array_avg * v(vdd)[0] * 1e3
+let rest = power - logic - array
 echo "power_mw = $&power"
-echo "the register and decoder are left out: d_cosim draws no supply current"
+
+* by block: register and decoder, the array's output current, and the bias, latches and drivers
+echo "logic_mw = $&logic"
+echo "array_mw = $&array"
+echo "bias_latches_mw = $&rest"
 .endc
 .end

@@ -44,5 +44,8 @@ let worst = max(high_to_low, low_to_high)
 echo "high_to_low_lsb = $&high_to_low"
 echo "low_to_high_lsb = $&low_to_high"
 echo "fs_error_lsb = $&worst"
+
+* both changes for the datasheet's plot
+wrdata rangestep.txt d vbp
 .endc
 .end

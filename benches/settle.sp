@@ -105,5 +105,8 @@ echo "common_rise_mv = $&rise"
 echo "common_dip_mv = $&dip"
 let fs = up_final * 1e6
 echo "full_scale_ua = $&fs"
+
+* the steps for the datasheet's plot
+wrdata settle_step.txt d v(clk)
 .endc
 .end
