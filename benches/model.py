@@ -49,27 +49,27 @@ while code < 256
 end
 """
 
-# every cell on one side, that side's load first at 1 kOhm, then shorted; each op is a new
-# plot, so every value is written out before the next
-CONDUCTANCE = """
-alter vcode dc = 255
+
+def conductance_control():
+    """Every cell on one side, that side's load first at 1 kOhm, then shorted.
+
+    Each op is a new plot, so every value is written out before the next.
+    """
+    text = ""
+    for side, code, meter, load in (("plus", 255, "vmp", "rlp"), ("minus", 0, "vmn", "rln")):
+        text += f"""
+alter vcode dc = {code}
 op
-let value = i(vmp)
-echo "plus $&value" >> conductance.txt
-alter rlp = 1m
+let value = i({meter})
+echo "{side} $&value" >> conductance.txt
+alter {load} = 1m
 op
-let value = i(vmp)
-echo "plus_shorted $&value" >> conductance.txt
-alter rlp = 1k
-alter vcode dc = 0
-op
-let value = i(vmn)
-echo "minus $&value" >> conductance.txt
-alter rln = 1m
-op
-let value = i(vmn)
-echo "minus_shorted $&value" >> conductance.txt
+let value = i({meter})
+echo "{side}_shorted $&value" >> conductance.txt
+alter {load} = 1k
 """
+    return text
+
 
 # a unit and its cascode beside the core, at the core's bias, with 0.38 V out
 REPLICA = """
@@ -195,7 +195,7 @@ def range_high():
 def agreement(folder):
     high = range_high()
     ngspice(folder, "transistors.sp",
-            deck("odisyn model bench, transistors", "\n", SWEEP + CONDUCTANCE))
+            deck("odisyn model bench, transistors", "\n", SWEEP + conductance_control()))
     table, transistor = linearity.measure(folder / "sweep.txt")
     unit = unit_conductance(*side_currents(folder / "conductance.txt"))
     conductances = unit * np.array(CELLS, dtype=float)
@@ -224,7 +224,7 @@ def model_yield(folder):
     body = REPLICA.format(w=UNIT_W, l=UNIT_L)
     ngspice(folder, "transistors.sp",
             deck("odisyn model yield bench, unit and output conductance", body,
-                 ".control\n" + CONDUCTANCE + REPLICA_PRINT))
+                 ".control\n" + conductance_control() + REPLICA_PRINT))
     unit = unit_conductance(*side_currents(folder / "conductance.txt"))
     gm, ids = read_fields(folder / "replica.txt", "replica", 2)
     sigma = sigma_unit(UNIT_W, UNIT_L, gm / ids, mismatch_params())

@@ -74,6 +74,15 @@ def pyplot():
     return plt
 
 
+def finish(plt, figure, axes, path):
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
 def plot_linearity(plt, samples, path):
     figure, axes = plt.subplots(2, 2, figsize=(SIZE[0], 4.4), sharex=True)
     for column, (name, folder) in enumerate(samples):
@@ -84,12 +93,7 @@ def plot_linearity(plt, samples, path):
         axes[1][column].set_xlabel("code")
     axes[0][0].set_ylabel("INL (LSB)")
     axes[1][0].set_ylabel("DNL (LSB)")
-    for axis in axes.flat:
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(plt, figure, axes.flat, path)
 
 
 def plot_settle(plt, folder, path):
@@ -109,11 +113,7 @@ def plot_settle(plt, folder, path):
     close.set_ylabel("error (LSB)")
     for axis in (full, close):
         axis.set_xlabel("time (ns)")
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(plt, figure, (full, close), path)
 
 
 def plot_range(plt, folder, path):
@@ -124,12 +124,7 @@ def plot_range(plt, folder, path):
     gate.plot(time * 1e6, bias, linewidth=0.8)
     gate.set_ylabel("VBP (V)")
     gate.set_xlabel("time (us)")
-    for axis in (current, gate):
-        axis.grid(True, linewidth=0.3)
-        axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(plt, figure, (current, gate), path)
 
 
 def plot_yield(plt, folder, path):
@@ -142,11 +137,7 @@ def plot_yield(plt, folder, path):
     axis.axvline(0.5, color="black", linewidth=0.8)
     axis.set_xlabel("max |INL| (LSB)")
     axis.set_ylabel("model arrays")
-    axis.grid(True, linewidth=0.3)
-    axis.tick_params(labelsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
+    finish(plt, figure, (axis,), path)
 
 
 def main():
