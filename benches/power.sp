@@ -20,22 +20,23 @@ RC5 CODEALL CODE5 1k
 RC6 CODEALL CODE6 1k
 RC7 CODEALL CODE7 1k
 
-* the logic's own supply current through VMLOGIC
-VMLOGIC VDD VDDLOGIC 0
+* the logic's own supply, so that its share can be read
+VDDLOGIC VDDLOGIC 0 {vdd}
 XLOGIC CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 VDDLOGIC 0 odisyn_logic_gates
 XDUT IOUTP IOUTN IREF RANGE CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 VDD 0 odisyn
 
 * trtol 14, twice the default, reads power_mw 0.07% higher than 7 and saves a sixth of the run (doc/notes/logic-flow.md)
 .option method=gear reltol=1e-3 klu trtol=14
 .control
-save i(vdd) v(vdd) i(vmlogic) i(vmp) i(vmn)
+save i(vdd) v(vdd) i(vddlogic) i(vmp) i(vmn)
 tran 50p 2500n 0 1n
-meas tran supply_avg avg i(vdd) from=500n to=2500n
-meas tran logic_avg avg i(vmlogic) from=500n to=2500n
+let supply_current = i(vdd) + i(vddlogic)
+meas tran supply_avg avg supply_current from=500n to=2500n
+meas tran logic_avg avg i(vddlogic) from=500n to=2500n
 let array_current = i(vmp) + i(vmn)
 meas tran array_avg avg array_current from=500n to=2500n
 let power = -supply_avg * v(vdd)[0] * 1e3
-let logic = logic_avg * v(vdd)[0] * 1e3
+let logic = -logic_avg * v(vdd)[0] * 1e3
 let array = array_avg * v(vdd)[0] * 1e3
 let rest = power - logic - array
 echo "power_mw = $&power"
