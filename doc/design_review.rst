@@ -17,8 +17,8 @@ The plan was reviewed against the specification before design work, by reading a
      - Per-cell currents from one deck and INL from another draw different mismatch at the same seed, so a perfect model misses the 0.1 LSB agreement row.
      - high
      - The model bench takes the cell currents, output resistance and transistor INL from one run of one netlist.
-     - model bench
-     - open, the model is not built
+     - model bench (``benches/model.py agreement``) in the whole sign-off run: 0.0043 to 0.0045 LSB at the low range and 0.0024 to 0.0026 LSB at the high range, three samples each at tt_1v20_27c; the same seeds give the linearity bench's INL to the printed digit
+     - fixed
    * - R2
      - A unit sized to 0.91% at tt alone, without the W and L draws, reaches about 1.0% at ss_1v14_0c.
      - medium
@@ -35,8 +35,8 @@ The plan was reviewed against the specification before design work, by reading a
      - The CLK edge that launches the next code also closes the latches, so a fast binary bit can pass and the output sits near code 112 for 10 ns at 127 to 128.
      - medium
      - Latch closes within 100 ps of CLK rising; the logic's CLK-to-D is at least 200 ps at the bridge; bridge edges are 100 ps, never the 1 ns default.
-     - latch bench: closes 62 ps (ss_1v14_0c) and 29 ps (ff_1v26_85c) after CLK rises; logic check deck: 222 ps from CLK to the bridge; ramp read in the middle of the high phase, 0 wrong codes at every corner
-     - fixed in the schematic; the flow's minimum output delay is open
+     - latch bench: closes 62 ps (ss_1v14_0c) and 29 ps (ff_1v26_85c) after CLK rises; logic check deck: 222 ps from CLK to the bridge; ramp read in the middle of the high phase, 0 wrong codes at every corner; flow bench (``flow/run.py``): a minimum output delay of -0.2 ns on every D line, hold slack 0.081 ns at the fast corner with the 5% derate, the earliest line D[0] 281 ps after CLK rises
+     - fixed
    * - R5
      - Code 255 with CLK stopped high and RST_N low keeps 382.5 uA on IOUTP, and at power-up the latches hold whatever the DC solution picked.
      - medium
@@ -53,8 +53,8 @@ The plan was reviewed against the specification before design work, by reading a
      - CI time left out the planted faults, the builds and the extraction.
      - medium
      - Faults are aimed at one-run rows; each bench's minutes come from its measured CPU time.
-     - bench CPU table in ``doc/notes/bench-cpu.md``; the whole run's wall time; the two planted faults built so far rerun fs_ratio (three runs of 10 s) and LVS
-     - fixed for the benches and faults built; the model and logic faults open
+     - bench CPU table in ``doc/notes/bench-cpu.md``; the whole run's wall time; the four planted faults rerun fs_ratio twice (three runs of 10 s each), the logic bench (20 s) and LVS
+     - fixed
    * - R8
      - High to low starts 765 low-range LSB away and needs 7.3 time constants of VBP; switching the NMOS units by their gates would share charge with the mirror gate.
      - low
@@ -64,9 +64,9 @@ The plan was reviewed against the specification before design work, by reading a
    * - R9
      - d_cosim and the bridges draw no supply current, so the register and decoder are missing from power.
      - low
-     - The figure says that it leaves the logic out until the logic's gate netlist exists.
-     - power bench
-     - open, the flow is not built
+     - The power bench simulates the flow's routed gate netlist in the kit's transistor cells in place of d_cosim, on a supply of its own.
+     - power bench at commit 1c3224d: 0.790 mW for the whole DAC, of which 0.054 mW in the register and decoder; the flow's own report at OpenSTA's default activity gives 0.028 mW (slow) and 0.042 mW (fast)
+     - fixed
    * - C1
      - No row checks the absolute full scale: a reference diode of 6 units in place of 5 makes every weight 17% low while every row, which compares the DAC with its own endpoints, still passes.
      - medium

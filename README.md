@@ -26,7 +26,7 @@ odisyn is a signed-weight synapse current DAC for the analog multiply-accumulate
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run signoff/odisyn.toml` over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples a corner on the linearity rows. In every bench the core is the C-only extraction of the drawn core (`build/layout/odisyn_core.gds`), while the bias generator, the latches and the kit inverters on the decoded lines are schematics with the kit's junction estimates, and the logic runs through d_cosim. No figure is from the model yet.
+The full characterisation is in the datasheet, `doc/datasheet.md`. The figures below come from the whole sign-off run `signoff run signoff/odisyn.toml` on commit 4abb4f5 over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples a corner on the linearity rows and three on the model row, and the power from the power bench on commit 1c3224d. In every bench the core is the C-only extraction of the drawn core (`build/layout/odisyn_core.gds`), while the bias generator, the latches and the kit inverters on the decoded lines are schematics with the kit's junction estimates. The logic runs through d_cosim in the ramp and settle benches, and as the flow's routed gates in the kit's cells in the power bench.
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
@@ -38,10 +38,19 @@ The figures below come from the whole sign-off run `signoff run signoff/odisyn.t
 | fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner | extracted core |
 | settling to 0.5 LSB after a full-scale step, high range | 15 ns | 8.82 ns | ss_1v14_0c | extracted core |
 | range_change, full-scale error 1 us after RANGE moves | 0.5 LSB | 4e-7 LSB | ss_1v14_0c | extracted core |
-| power, high range, 50 MS/s | 1.3 mW | 0.750 mW, without the register and decoder | tt_1v20_27c | extracted core |
+| power, high range, 50 MS/s | 1.3 mW | 0.790 mW, of which 0.054 mW in the register and decoder | tt_1v20_27c | extracted core and routed logic gates |
+| model_agreement, largest INL difference of the model against the transistors at the same seed | 0.1 LSB | 0.0043 to 0.0045 LSB (low range), 0.0024 to 0.0026 LSB (high range), 3 samples each | tt_1v20_27c | model and extracted core |
+| inl_yield (stretch), share of 200 model arrays with max abs INL at or below 0.5 LSB, high range | 99% | 100% (99th percentile 0.280 LSB; the INL-yield bound gives 99.70%) | tt_1v20_27c | model |
+| logic_bench, failures of the self-checking testbench around the model | 0 | 0 | | model and RTL |
+| logic_reset, unknown outputs after reset before any clock | 0 | 0 in the RTL and 0 in the routed gates | | RTL and routed gates in Icarus |
+| flow_setup_slack, slow and fast corners, 5% derate | 0 ns | 8.490 ns | | routed logic |
+| flow_hold_slack, slow and fast corners, 5% derate, D no earlier than 200 ps after CLK | 0 ns | 0.081 ns | | routed logic |
+| flow_violations, routing and KLayout DRC | 0 | 0 | | routed logic |
 | core_area (reported, not binding) | none | 14,547 um2 (145.2 um by 100.2 um) | | drawn core |
 
-The drawn core has its own configuration, `signoff/odisyn_core.toml`, which ends in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match against `spice/odisyn_core.spice`, and its one row, the full-scale ratio of the extracted core with the schematic bias, 3.989 to 3.994 over the three corners. Its planted fault (every unit's drain on the first track of its row) is caught by LVS, and the planted bias fault of `signoff/odisyn.toml` (a range switch tied on) by fs_ratio at every corner.
+The drawn core has its own configuration, `signoff/odisyn_core.toml`, which ends in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match against `spice/odisyn_core.spice`, and its one row, the full-scale ratio of the extracted core with the schematic bias, 3.989 to 3.994 over the three corners. Four faults are planted, each a patch that the sign-off applies to a copy of the project: every unit's drain on the first track of its row, caught by LVS; a range switch of the bias tied on, caught by fs_ratio at every corner; one of the 12 always-on mirror units wired to the switched group, which lowers every low-range cell current of the model by a twelfth and is caught by fs_ratio at every corner; and the decoder's column thermometer compared with >= in place of >, caught by the logic testbench.
+
+The routed logic's KLayout DRC also reports 15 results of the die-level density and coverage rules (global density of Activ, GatPoly, Metal1 to Metal5 and TopMetal, and coverage over 800 um by 800 um windows). A 115 um block cannot meet them alone, so they are left to the fill of the die that holds the block, as the sign-off itself leaves density unjudged for a block that is not a finished tile. `flow/run.py` prints them as density_violations, which no row judges (`doc/notes/logic-flow.md`).
 
 The settle bench fits the tail of the full-scale step at ss_1v14_0c, high range, for the model. It is given for the extracted core (the whole run above) and for the schematic core, which has no wiring estimates any more (`signoff sim signoff/odisyn.toml settle --corner ss_1v14_0c --schematic --samples 0 --at range_high=1`):
 
@@ -60,7 +69,7 @@ The fs_ratio and full_scale rows are judged without mismatch. Over mismatch the 
 
 The sigma of the high-range full scale is 0.89% and that of the ratio 0.020 over 50 samples at tt_1v20_27c (`doc/notes/bias-mismatch.md`). The linearity bench over 30 mismatch samples a corner on seeds that CI does not draw (`make mismatch`) gave a worst INL of 0.549 LSB (low range, ss_1v14_0c) and a worst DNL of 0.191 LSB (high range) on the extracted core, as `doc/notes/mismatch.md` records with the mean and sigma of each corner. The shortest bench of each block met every row at the four crossings of the supply and temperature ranges with the process corners (`make crossings`, `doc/notes/crossings.md`).
 
-The rows of the real-number model, the logic's bench and reset test, and the logic's flow are not built yet. They and the parts not built yet (the model, the logic's testbench, reset test and flow, the logic's share of power and two of the planted faults) stand in `signoff/pending` with their reasons, so the sign-off of `signoff/odisyn.toml` ends in SIGNOFF OPEN.
+`signoff/pending` is empty, so the sign-off of `signoff/odisyn.toml` ends in SIGNOFF PASS once every row holds.
 
 The ramp at tt_1v20_27c on the extracted core, read at the end of each code's cycle, is plotted below (`make`). Its INL without mismatch stays within 0.001 LSB.
 
@@ -87,14 +96,14 @@ The extraction holds every finger as a device of its own, 835 devices against th
 
 The project needs the sign-off command `signoff`, which judges every row of the specification against the locked limits in `signoff/odisyn.limits.toml`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Verilator (through ngspice's `vlnggen` script), KLayout for the kit's PCells, GNU make and Python 3.11. `make` installs the pinned Python packages of `requirements.txt` (gdstk among them) into the `python3` on the PATH before anything else.
+It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, Verilator (through ngspice's `vlnggen` script), Icarus Verilog 13 for the model and the logic's testbenches, OpenROAD-flow-scripts under `$FLOW_HOME` with its `openroad` and `yosys`, KLayout for the kit's PCells, GNU make and Python 3.11. `make` installs the pinned Python packages of `requirements.txt` (gdstk among them) into the `python3` on the PATH before anything else.
 
 ## Building and testing
 
 | Command | Does |
 |---|---|
-| `make build` | installs the pinned Python packages, builds the logic's d_cosim library from the SystemVerilog, writes the core netlist and the sizing tables from their generators, and draws the core |
-| `make test` | the project's tests (pytest): the INL/DNL extractor and the logic under d_cosim |
+| `make build` | installs the pinned Python packages, builds the logic's d_cosim library from the SystemVerilog, writes the core netlist and the sizing tables from their generators, draws the core, and runs the logic through the OpenROAD flow (`make flow`) into `build/flow`, with its routed netlist in SPICE |
+| `make test` | the project's tests (pytest): the INL/DNL extractor, the logic under d_cosim, the model and its bench's arithmetic, the gate netlist converter and the datasheet's plot script |
 | `make` | the ramp at tt_1v20_27c at both ranges, then `doc/ramp_high_tt.png` and `doc/ramp_low_tt.png` |
 | `make layout` | `build/layout/odisyn_core.gds` and `doc/odisyn_core_layout.png` |
 | `make gradient` | the INL that a gradient across the array causes, for the drawn placement and a row-by-row one |
@@ -102,17 +111,20 @@ It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, V
 | `make mismatch` | the linearity bench with 30 mismatch samples a corner, outside CI |
 | `make crossings` | the shortest bench of each block at the four crossings of the supply and temperature ranges, outside CI |
 | `make headroom`, `make resetlatch` | the design checks that no row uses |
+| `make datasheet-plots` | the plots of `doc/datasheet.md`, from the whole sign-off run and `make mismatch` |
 | `.ci/run` | everything above that CI needs, then `signoff run` on each configuration in `signoff/` |
 
 ## Design
 
 | Block | File | Contents |
 |---|---|---|
-| odisyn_logic | `rtl/odisyn_logic.sv` | 8-bit input register and 2+2 row-column thermometer decoder; run in ngspice through d_cosim and Verilator (`rtl/odisyn_logic_cosim.sv`, `spice/odisyn_logic_cosim.spice`) |
+| odisyn_logic | `rtl/odisyn_logic.sv` | 8-bit input register and 2+2 row-column thermometer decoder; run in ngspice through d_cosim and Verilator (`rtl/odisyn_logic_cosim.sv`, `spice/odisyn_logic_cosim.spice`) in the ramp and settle benches, and as its routed gate netlist in the kit's cells in the power bench |
 | odisyn_latch | `spice/odisyn_latch.spice` | make-before-break retiming latch with its switch drivers, used 19 times |
 | odisyn_core | `spice/odisyn_core.spice`, written by `spice/odisyn_core.py`; drawn by `layout/odisyn_core.py` | 255 unit sources as separate instances and a spare, 19 cascodes, 19 switch pairs |
 | odisyn_bias | `spice/odisyn_bias.spice` | cascoded NMOS mirror from IREF whose ratio 48:12 RANGE switches in the drains, cascoded PMOS master of 64 units (VBP), VBC diode with a current that RANGE switches too; every group drawn one instance a unit |
 | odisyn | `spice/odisyn.spice` | top level joining the three analog blocks |
+| odisyn_model | `rtl/odisyn_model.sv` | real-number model of the whole DAC for Icarus Verilog, fed from the transistors by the model bench |
+| flow | `flow/` | OpenROAD flow of odisyn_logic for the ihp-sg13g2 platform, its constraints and its sign-off timing (`doc/notes/logic-flow.md`) |
 
 The unit source is 2.5u/4.5u. At the low range, where its gm/ID is highest, it gives sigma(I)/I of 0.899% at tt_1v20_27c and 0.945% at ss_1v14_0c against bounds of 0.91% and 1.0%, and its VDSAT at the high range is 0.22 V at ss_1v14_0c against 0.24 V (`python3 sizing/unit.py`, from the tables of `python3 sizing/tables.py`). A Monte Carlo of 2,000 arrays with that unit puts the 99th percentile of max abs INL at 0.47 LSB at tt and 0.50 LSB at ss, low range (`python3 sizing/montecarlo.py`).
 

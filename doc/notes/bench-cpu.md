@@ -1,24 +1,30 @@
 # Bench CPU time
 
-Each figure is the wall time of one ngspice run on one thread, from its deck file to its log, on the 8-core machine with eight runs at a time. The first six rows come from the whole run `signoff run signoff/odisyn.toml` with the extracted core in every bench, the bias drawn one instance a unit and the ramp and power benches on KLU (commit cf41927, with longer time-outs for that run). That run took 1,009 s of wall time. The benches that no row runs were run together, eight runs at a time, by `signoff sim signoff/odisyn.toml latch --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 0`, `resetlatch --corner ss_1v14_0c,ff_1v26_85c --at range_high=1 --samples 0`, `headroom --corner ss_1v14_0c --schematic --at range_high=0,1 --samples 0` and `settle --corner ss_1v14_0c --schematic --samples 0 --at range_high=1`. Each bench's `minutes` in `signoff/odisyn.toml` is at least three times its longest run here, because it only guards against a hung run and a second machine of the same kind ran the ramp 30% slower.
+Each figure is the wall time of one run on one thread, from its deck file (or command) to its last output file, on the 8-core machine. The rows come from the whole run `signoff run signoff/odisyn.toml` on commit 4abb4f5, with the extracted core in every bench, during which up to three more ngspice runs of the power and model benches shared the machine, so more than eight runs were at times under way. The power row is the run of commit 1c3224d (`signoff sim signoff/odisyn.toml power --corner tt_1v20_27c --at range_high=1 --samples 0`), made while the whole run was under way. The benches that no row runs were measured earlier, eight runs at a time, by `signoff sim signoff/odisyn.toml latch --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 0`, `resetlatch --corner ss_1v14_0c,ff_1v26_85c --at range_high=1 --samples 0` and `headroom --corner ss_1v14_0c --schematic --at range_high=0,1 --samples 0`; the noise bench alone, six runs at a time. Each bench's `minutes` in `signoff/odisyn.toml` is at least three times its longest run here, because it only guards against a hung run and a second machine of the same kind ran the ramp 30% slower.
 
 | Bench | Plan's CPU budget | Measured, longest run | Runs | minutes |
 |---|---|---|---|---|
-| ramp | 180 s | 642 s (595 to 642 s) | 6, every corner and range | 33 |
-| power | 180 s | 294 s | tt_1v20_27c | 15 |
-| settle | 60 s | 136 s | ss_1v14_0c | 7 |
-| linearity | 60 s | 107 s (48 to 107 s, the longest at ff_1v26_85c, high range) | 30 | 6 |
-| rangestep | 120 s | 31 s | ss_1v14_0c | 2 |
-| fsratio | 20 s | 10 s | every corner | 1 |
+| ramp | 180 s | 688 s | 6, every corner and range | 35 |
+| power | 180 s | 644 s | tt_1v20_27c | 40 |
+| settle | 60 s | 178 s | ss_1v14_0c | 9 |
+| linearity | 60 s | 128 s | 30 | 7 |
+| model | 90 s | 93 s | 6, tt_1v20_27c, both ranges | 6 |
+| modelyield | 60 s | 61 s | tt_1v20_27c | 5 |
+| flow | 600 s with logic and reset | 70 s | once | 5 |
+| logic | | 31 s | once | 2 |
+| reset | | 1 s | once | 1 |
+| rangestep | 120 s | 39 s | ss_1v14_0c | 3 |
+| fsratio | 20 s | 13 s | every corner | 1 |
 | latch | none | 68 s | every corner | 4 |
 | resetlatch | 20 s | 20 s | ss_1v14_0c and ff_1v26_85c | 2 |
 | headroom | 20 s | 4 s | ss_1v14_0c, both ranges | 1 |
+| noise | none | 7 s | every corner and range | 2 |
 
 The fsratio bench of `signoff/odisyn_core.toml` is the same deck on the same extracted core, and keeps 1 minute.
 
-The ramp and power benches are three and two times over the plan, for the reasons in transient-cost.md, and the drawn core made them dearer (layout.md). The ramp holds six of the whole run's 42 bench runs, so the whole run is bound by the longest ramp once eight cores are there. On two cores the same run would take about 55 minutes (6,300 s of run time shared by two).
+The power bench doubled when the register and decoder became their routed gates in the kit's transistor cells, 62 cells in place of one d_cosim instance (`doc/notes/logic-flow.md`). With no XSPICE device left in the deck, it sets `.option trtol=14` in place of `set xtrtol=14`. A meter in series with the logic's supply (a 0 V source between VDD and the cells) made the operating point fail its gmin stepping and fall back to source stepping, and the run took more than twice as long, so the logic has a supply source of its own at the same voltage.
 
-`.ci/run` on a clean clone with an empty HOME took 929 s on the same machine, 840 s of it in the spec check of `signoff/odisyn.toml`.
+The ramp and power benches are about four times over the plan, for the reasons in transient-cost.md, and the drawn core made them dearer (layout.md). The ramp holds six of the whole run's runs and the power bench one, so the whole run is bound by the longest of them once eight cores are there.
 
 Before the drawn core, on the schematic core with the estimated wiring and the bias drawn with `m=`, the same whole run took 11.7 minutes, the ramp 544 to 575 s a run, linearity 15 to 43 s, settle 102 s, power 311 s and rangestep 22 s.
 

@@ -91,6 +91,6 @@ The converter reads only what the flow writes: one flat module with port and wir
 | odisyn_logic_gates | 7 (default) | 0.78950 | 714 s | 11 min 53 s |
 | odisyn_logic_gates | 14 | 0.79021 | 615 s | 10 min 15 s |
 
-In a copy of the deck that signoff wrote for the run at trtol 7 (`spec/power/tt_1v20_27c_range_high_1.0/run.sp` in its folder), cut to 900 ns, averaged from 500 to 900 ns, set to trtol 14, run with `ngspice -b` and with the logic on a supply of its own, the logic drew 53.8 uW of the whole 0.790 mW, with every register and decoded line toggling each cycle (codes 0 and 255 in turn). The rise over the d_cosim deck is smaller, because that deck already drew the power of the 38 inverters that drove the D lines.
+The deck gives the logic a supply source of its own at the same voltage and prints each block's share. At commit 1c3224d the same command printed power_mw 0.79021, of which the logic drew 0.0538 mW (logic_mw), the array 0.4606 mW (array_mw, the current that leaves through IOUTP and IOUTN) and the bias, latches and switch drivers the remaining 0.2758 mW, with every register and decoded line toggling each cycle (codes 0 and 255 in turn). The run took 644 s. The rise over the d_cosim deck is smaller than the logic's share, because that deck already drew the power of the 38 inverters that drove the D lines.
 
-The transient has no XSPICE device any more, so ngspice keeps its trtol, and the deck sets 14 as the d_cosim benches do through xtrtol. In the same 900 ns copy with one supply, trtol 14 read 0.790036 mW against 0.789461 mW at 7 and took 235 s of CPU in place of 279 s. ngspice warns of a singular matrix at xdut.swn1 in its first operating-point attempt and then converges by gmin stepping, which the d_cosim deck needed too. The bench's `minutes` is 36, three times the longest run above.
+The transient has no XSPICE device any more, so ngspice keeps its trtol, and the deck sets 14 as the d_cosim benches do through xtrtol. In the same 900 ns copy with one supply, trtol 14 read 0.790036 mW against 0.789461 mW at 7 and took 235 s of CPU in place of 279 s. ngspice warns of a singular matrix at xdut.swn1 in its first operating-point attempt and then converges by gmin stepping, which the d_cosim deck needed too. The bench's `minutes` is 40, above three times the longest run above, because a run with eight others at a time was not measured.
