@@ -1,24 +1,26 @@
 # Bench CPU time
 
-Each figure is the wall time of one run on one thread, from its deck file (or command) to its last output file, on the 8-core machine. The rows come from the whole run `signoff run signoff/odisyn.toml` on commit 4abb4f5, with the extracted core in every bench, during which up to three more ngspice runs of the power and model benches shared the machine, so more than eight runs were at times under way. The power row is the run of commit 1c3224d (`signoff sim signoff/odisyn.toml power --corner tt_1v20_27c --at range_high=1 --samples 0`), made while the whole run was under way. The benches that no row runs were measured earlier, eight runs at a time, by `signoff sim signoff/odisyn.toml latch --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 0`, `resetlatch --corner ss_1v14_0c,ff_1v26_85c --at range_high=1 --samples 0` and `headroom --corner ss_1v14_0c --schematic --at range_high=0,1 --samples 0`; the noise bench alone, six runs at a time. Each bench's `minutes` in `signoff/odisyn.toml` is at least three times its longest run here, because it only guards against a hung run and a second machine of the same kind ran the ramp 30% slower.
+Each figure is the wall time of one run on one thread, from its deck file (or command) to its last output file, on the 8-core machine with eight runs at a time. The rows come from `.ci/run` on a clean clone with an empty HOME at commit d1525ee, whose sign-off of `signoff/odisyn.toml` ran every bench that a row uses, with the extracted core in every bench. The benches that no row runs were measured earlier, eight runs at a time, by `signoff sim signoff/odisyn.toml latch --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 0`, `resetlatch --corner ss_1v14_0c,ff_1v26_85c --at range_high=1 --samples 0` and `headroom --corner ss_1v14_0c --schematic --at range_high=0,1 --samples 0`, and the noise bench six runs at a time. Each bench's `minutes` in `signoff/odisyn.toml` is at least three times its longest run here, because it only guards against a hung run and a second machine of the same kind ran the ramp 30% slower.
 
 | Bench | Plan's CPU budget | Measured, longest run | Runs | minutes |
 |---|---|---|---|---|
-| ramp | 180 s | 688 s | 6, every corner and range | 35 |
-| power | 180 s | 644 s | tt_1v20_27c | 40 |
-| settle | 60 s | 178 s | ss_1v14_0c | 9 |
-| linearity | 60 s | 128 s | 30 | 7 |
-| model | 90 s | 93 s | 6, tt_1v20_27c, both ranges | 6 |
-| modelyield | 60 s | 61 s | tt_1v20_27c | 5 |
-| flow | 600 s with logic and reset | 70 s | once | 5 |
-| logic | | 31 s | once | 2 |
+| ramp | 180 s | 605 s | 6, every corner and range | 35 |
+| power | 180 s | 616 s | tt_1v20_27c | 40 |
+| settle | 60 s | 164 s | ss_1v14_0c | 9 |
+| linearity | 60 s | 116 s | 30 | 7 |
+| model | 90 s | 79 s | 6, tt_1v20_27c, both ranges | 6 |
+| modelyield | 60 s | 52 s | tt_1v20_27c | 5 |
+| flow | 600 s with logic and reset | 61 s | once | 5 |
+| logic | | 23 s | once | 2 |
 | reset | | 1 s | once | 1 |
-| rangestep | 120 s | 39 s | ss_1v14_0c | 3 |
-| fsratio | 20 s | 13 s | every corner | 1 |
+| rangestep | 120 s | 34 s | ss_1v14_0c | 3 |
+| fsratio | 20 s | 12 s | every corner | 1 |
 | latch | none | 68 s | every corner | 4 |
 | resetlatch | 20 s | 20 s | ss_1v14_0c and ff_1v26_85c | 2 |
 | headroom | 20 s | 4 s | ss_1v14_0c, both ranges | 1 |
 | noise | none | 7 s | every corner and range | 2 |
+
+`.ci/run` took 25 min 15 s of wall time in all, against the aim of 30 minutes. The spec check of `signoff/odisyn.toml` took 1,299 s and its three planted faults 25 s, and `signoff/odisyn_core.toml` about 30 s. The rest went into the build, with the flow of the logic at 59 s, and the tests. An earlier whole run on commit 4abb4f5, with more runs than cores at times, took up to 688 s for a ramp, 178 s for settle and 128 s for linearity, which set the `minutes` of those benches.
 
 The fsratio bench of `signoff/odisyn_core.toml` is the same deck on the same extracted core, and keeps 1 minute.
 
