@@ -21,34 +21,22 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "sizing"))
+sys.path.insert(0, str(ROOT / "spice"))
 import linearity  # noqa: E402
+import odisyn_core  # noqa: E402
 from kit import mismatch_params  # noqa: E402
 from montecarlo import CELLS, cell_on  # noqa: E402
 from unit import sigma_unit  # noqa: E402
 
 LOAD_OHM = 1e3
-LSB = {0: 0.375e-6, 1: 1.5e-6}
-UNIT_W, UNIT_L = 2.5, 4.5
+LSB = {0: linearity.NOMINAL_FULL_SCALE["low"] / (linearity.CODES - 1),
+       1: linearity.NOMINAL_FULL_SCALE["high"] / (linearity.CODES - 1)}
+UNIT_W, UNIT_L = (float(value) for value in re.match(r"w=([\d.]+)u l=([\d.]+)u", odisyn_core.UNIT).groups())
 BINARY_CODES = [1, 2, 4, 8]
 UNARY_CODES = [16 * k for k in range(1, 16)]
 YIELD_SEEDS = 200
 YIELD_LIMIT_LSB = 0.5
 YIELD_STEP_NS = 2.0
-
-SWEEP = """
-.control
-dc vcode 0 255 0.1
-let ip = i(vmp)
-let in = i(vmn)
-let code = 0
-while code < 256
-  let plus = ip[code * 10]
-  let minus = in[code * 10]
-  echo "$&code $&plus $&minus" >> sweep.txt
-  let code = code + 1
-end
-"""
-
 
 def conductance_control():
     """Every cell on one side, that side's load first at 1 kOhm, then shorted.
@@ -74,7 +62,7 @@ alter {load} = 1k
 # a unit and its cascode beside the core, at the core's bias, with 0.38 V out
 REPLICA = """
 XREPLICA REPLICA_S VBP VDD VDD sg13_lv_pmos w={w}u l={l}u ng=1
-XREPLICA_CASCODE REPLICA_D VBC REPLICA_S VDD sg13_lv_pmos w=2u l=0.25u ng=1
+XREPLICA_CASCODE REPLICA_D VBC REPLICA_S VDD sg13_lv_pmos w={cascode_w}u l=0.25u ng=1
 VREPLICA REPLICA_D 0 0.38
 """
 
@@ -105,7 +93,7 @@ def deck(title, body, control):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT}/benches/{name}" for name in
               ("environment.inc", "static_code.inc", "static_dac.inc")]
-    return "\n".join(lines) + body + control + ".endc\n.end\n"
+    return "\n".join(lines) + body + ".control\n" + control + ".endc\n.end\n"
 
 
 def ngspice(folder, name, text):
@@ -195,8 +183,9 @@ def range_high():
 def agreement(folder):
     high = range_high()
     ngspice(folder, "transistors.sp",
-            deck("odisyn model bench, transistors", "\n", SWEEP + conductance_control()))
-    table, transistor = linearity.measure(folder / "sweep.txt")
+            deck("odisyn model bench, transistors", f"\n.include {ROOT}/benches/code_sweep.inc\n",
+                 conductance_control()))
+    table, transistor = linearity.measure(folder / "linearity.txt")
     unit = unit_conductance(*side_currents(folder / "conductance.txt"))
     conductances = unit * np.array(CELLS, dtype=float)
     sources = cell_sources(table.i_plus, conductances)
@@ -221,10 +210,10 @@ def analytic_yield(sigma, limit_lsb):
 
 def model_yield(folder):
     high = range_high()
-    body = REPLICA.format(w=UNIT_W, l=UNIT_L)
+    body = REPLICA.format(w=UNIT_W, l=UNIT_L, cascode_w=odisyn_core.CASCODE_W)
     ngspice(folder, "transistors.sp",
             deck("odisyn model yield bench, unit and output conductance", body,
-                 ".control\n" + conductance_control() + REPLICA_PRINT))
+                 conductance_control() + REPLICA_PRINT))
     unit = unit_conductance(*side_currents(folder / "conductance.txt"))
     gm, ids = read_fields(folder / "replica.txt", "replica", 2)
     sigma = sigma_unit(UNIT_W, UNIT_L, gm / ids, mismatch_params())

@@ -13,6 +13,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "sizing"))
+import kit  # noqa: E402
 import linearity  # noqa: E402
 
 SIZE = (6.4, 3.2)
@@ -49,12 +51,12 @@ def range_folders(mismatch, range_high):
 def read_wrdata(path, columns):
     """Time and each vector of an ngspice wrdata file."""
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
+        rows = np.array(kit.read_wrdata(Path(path).read_text(), columns))
+    except (OSError, ValueError, RuntimeError) as error:
         raise PlotError(f"{path}: {error}") from None
-    if table.shape[1] != 2 * columns or table.shape[0] < 2:
-        raise PlotError(f"{path}: {table.shape[1]} columns, expected {2 * columns}")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(columns)]
+    if rows.shape[0] < 2:
+        raise PlotError(f"{path}: fewer than two rows")
+    return rows[:, 0], [rows[:, index + 1] for index in range(columns)]
 
 
 def run_folder(runs, bench, corner, range_high):
