@@ -69,7 +69,7 @@ The fs_ratio and full_scale rows are judged without mismatch. Over mismatch the 
 
 The sigma of the high-range full scale is 0.89% and that of the ratio 0.020 over 50 samples at tt_1v20_27c (`doc/notes/bias-mismatch.md`). The linearity bench over 30 mismatch samples a corner on seeds that CI does not draw (`make mismatch`) gave a worst INL of 0.549 LSB (low range, ss_1v14_0c) and a worst DNL of 0.191 LSB (high range) on the extracted core, as `doc/notes/mismatch.md` records with the mean and sigma of each corner. The shortest bench of each block met every row at the four crossings of the supply and temperature ranges with the process corners (`make crossings`, `doc/notes/crossings.md`).
 
-`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit d1525ee) built everything, passed the 70 tests and ended in SIGNOFF PASS on both `signoff/odisyn.toml` and `signoff/odisyn_core.toml`, with the figures of the table above, in 25 min 15 s on the 8-core machine (`doc/notes/bench-cpu.md`).
+`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit d1525ee) built everything, passed the 70 tests and ended in SIGNOFF PASS on both `signoff/odisyn.toml` and `signoff/odisyn_core.toml`, with the figures of the table above, in 25 min 15 s on the 8-core machine, and again at commit 6cae205 in 26 min 48 s with the same figures (`doc/notes/bench-cpu.md`).
 
 The ramp at tt_1v20_27c on the extracted core, read at the end of each code's cycle, is plotted below (`make`). Its INL without mismatch stays within 0.001 LSB.
 

@@ -20,7 +20,7 @@ Each figure is the wall time of one run on one thread, from its deck file (or co
 | headroom | 20 s | 4 s | ss_1v14_0c, both ranges | 1 |
 | noise | none | 7 s | every corner and range | 2 |
 
-`.ci/run` took 25 min 15 s of wall time in all, against the aim of 30 minutes. The spec check of `signoff/odisyn.toml` took 1,299 s and its three planted faults 25 s, and `signoff/odisyn_core.toml` about 30 s. The rest went into the build, with the flow of the logic at 59 s, and the tests. An earlier whole run on commit 4abb4f5, with more runs than cores at times, took up to 688 s for a ramp, 178 s for settle and 128 s for linearity, which set the `minutes` of those benches.
+`.ci/run` took 25 min 15 s of wall time in all, against the aim of 30 minutes. The spec check of `signoff/odisyn.toml` took 1,299 s and its three planted faults 25 s, and `signoff/odisyn_core.toml` about 30 s. The rest went into the build, with the flow of the logic at 59 s, and the tests. A second `.ci/run` on a clean clone at commit 6cae205, with two short ngspice runs sharing the machine at its start, took 26 min 48 s and gave the same table of figures; its longest runs were 690 s (power), 630 s (ramp), 165 s (settle), 116 s (linearity), 93 s (model), 67 s (flow) and 64 s (modelyield), all within a third of their `minutes`. An earlier whole run on commit 4abb4f5, with more runs than cores at times, took up to 688 s for a ramp, 178 s for settle and 128 s for linearity, which set the `minutes` of those benches.
 
 The fsratio bench of `signoff/odisyn_core.toml` is the same deck on the same extracted core, and keeps 1 minute.
 
