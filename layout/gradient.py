@@ -16,7 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 
 from linearity import endpoint_fit  # noqa: E402
 from montecarlo import cell_on  # noqa: E402
-from odisyn_core import CELLS, SIDE, UNIT_PITCH_X, UNIT_PITCH_Y, placement, row_by_row  # noqa: E402
+from odisyn_core import UNIT_PITCH_X, UNIT_PITCH_Y  # noqa: E402
+from placement import CELLS, SIDE, placement, row_by_row  # noqa: E402
 
 # a 1 % change of unit current from edge to edge, or from the centre to a corner
 GRADIENT = 0.01
