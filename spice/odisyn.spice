@@ -24,7 +24,7 @@ XL16 D16 CLK RST_N SWP16 SWN16 VDD VSS odisyn_latch
 XL17 D17 CLK RST_N SWP17 SWN17 VDD VSS odisyn_latch
 XL18 D18 CLK RST_N SWP18 SWN18 VDD VSS odisyn_latch
 
-XCORE IOUTP IOUTN VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VDD odisyn_core
+XCORE IOUTP IOUTN VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VDD VSS odisyn_core
 
 * estimated wiring, latch outputs to the array
 CWP0 SWP0 VSS 4f

@@ -1,6 +1,6 @@
 * odisyn_core, written by spice/odisyn_core.py; edit the generator, not this file
 
-.subckt odisyn_core IOUTP IOUTN VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VDD
+.subckt odisyn_core IOUTP IOUTN VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP10 SWP11 SWP12 SWP13 SWP14 SWP15 SWP16 SWP17 SWP18 SWN0 SWN1 SWN2 SWN3 SWN4 SWN5 SWN6 SWN7 SWN8 SWN9 SWN10 SWN11 SWN12 SWN13 SWN14 SWN15 SWN16 SWN17 SWN18 VDD VSS
 * junction areas: as, ad left at 0 so the kit's subcircuit estimates them
 * XU 2.5/4.5: sigma(I)/I 0.90 % tt and 0.95 % ss at the low range, VDSAT 0.22 V ss high range,
 *   the smallest unit that meets the bound (sizing/unit.py on sizing/tables)
@@ -8,6 +8,7 @@
 * XP, XN 1u/0.13u per LSB: VSG 0.55 V at 1.5 uA, ss, so the common node sits near 0.55 V
 *   and the switch keeps 0.17 V of VSD with 0.38 V out
 * fingers of 2 um as drawn; no wiring estimates, the extraction of the drawn core holds the wiring
+* VSS reaches only the substrate ring round the well
 
 * cell 0, 1 LSB
 XU0 S0 VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
