@@ -1,78 +1,222 @@
 #!/usr/bin/env python3
-"""INL that a process gradient across the unit array causes, for the drawn placement and a row-by-row one.
+"""INL and DNL that a gradient across the unit array causes, for the drawn placement and a row-by-row one.
 
-python3 layout/gradient.py
+python3 layout/gradient.py [PLACEMENT_PY]
 """
 
+import argparse
+import importlib.util
 import math
+import re
+import runpy
 import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "sizing"))
 
 from linearity import endpoint_fit  # noqa: E402
 from montecarlo import cell_on  # noqa: E402
-from odisyn_core import UNIT_PITCH_X, UNIT_PITCH_Y  # noqa: E402
-from placement import CELLS, SIDE, placement, row_by_row  # noqa: E402
+from placement import CELLS, NETLIST, SIDE, placement, row_by_row  # noqa: E402
+from unit import HIGH, load  # noqa: E402
 
-# a 1 % change of unit current from edge to edge, or from the centre to a corner
+# the layout script under a name of its own, since the netlist generator is also odisyn_core
+_spec = importlib.util.spec_from_file_location("core_layout", ROOT / "layout" / "odisyn_core.py")
+LAYOUT = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(LAYOUT)
+
+# change of unit current over each shape's reach
 GRADIENT = 0.01
-ANGLES = 36
+ANGLES = 72
+CORNER = "tt_1v20_27c"
+TABLES = ROOT / "sizing" / "tables"
+STEERING = np.array([cell_on(code) for code in range(256)])
+GRID = [(column, row) for column in range(SIDE) for row in range(SIDE)]
 
 
-def positions():
+class GradientError(ValueError):
+    pass
+
+
+# shapes
+
+def offsets():
     middle = (SIDE - 1) / 2
-    return {(column, row): ((column - middle) * UNIT_PITCH_X, (row - middle) * UNIT_PITCH_Y)
-            for column in range(SIDE) for row in range(SIDE)}
+    return {(column, row): ((column - middle) * LAYOUT.UNIT_PITCH_X, (row - middle) * LAYOUT.UNIT_PITCH_Y)
+            for column, row in GRID}
 
 
 def linear(angle):
-    places = positions()
-    reach = max(abs(x * math.cos(angle) + y * math.sin(angle)) for x, y in places.values())
-    return {key: 1 + GRADIENT / 2 * (x * math.cos(angle) + y * math.sin(angle)) / reach
-            for key, (x, y) in places.items()}
+    along = {key: x * math.cos(angle) + y * math.sin(angle) for key, (x, y) in offsets().items()}
+    reach = max(abs(value) for value in along.values())
+    return {key: GRADIENT / 2 * value / reach for key, value in along.items()}
 
 
-def quadratic():
-    places = positions()
-    reach = max(x * x + y * y for x, y in places.values())
-    return {key: 1 + GRADIENT * (x * x + y * y) / reach for key, (x, y) in places.items()}
+def bowl():
+    square = {key: x * x + y * y for key, (x, y) in offsets().items()}
+    reach = max(square.values())
+    return {key: GRADIENT * value / reach for key, value in square.items()}
 
 
-def cell_currents(place, units):
+def bow(axis):
+    square = {key: offset[axis] ** 2 for key, offset in offsets().items()}
+    reach = max(square.values())
+    return {key: GRADIENT * value / reach for key, value in square.items()}
+
+
+def saddle():
+    along_x, along_y = bow(0), bow(1)
+    return {key: along_x[key] - along_y[key] for key in GRID}
+
+
+def unit_gm_id():
+    """gm/ID of the unit at the high range, from the sizing tables."""
+    width, length = (float(value) for value in re.match(r"w=([\d.]+)u l=([\d.]+)u", NETLIST.UNIT).groups())
+    row = load(TABLES / f"pmos_unit_{CORNER}.csv").get((width, length, HIGH))
+    if row is None:
+        raise GradientError(f"no {width}u/{length}u unit at {HIGH} uA in the {CORNER} table")
+    return row["gm_id"]
+
+
+def supply(drops, gm_id, place):
+    """Relative change of the current of each unit of a placement under the VDD drop at its source."""
+    stray = sorted(set(drops) - set(GRID))
+    if stray:
+        raise GradientError(f"unit_drops gives a drop at {stray[0]}, outside the {SIDE} x {SIDE} grid")
+    values = {}
+    for key, cell in sorted(place.items()):
+        if cell == "spare":
+            continue
+        if key not in drops:
+            raise GradientError(f"unit_drops gives no drop at {key}, a unit of cell {cell}")
+        value = drops[key]
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise GradientError(f"unit_drops gives {value!r} V at {key}")
+        values[key] = -gm_id * value
+    if max(values.values()) == min(values.values()):
+        raise GradientError("unit_drops gives the same drop at every unit")
+    return values
+
+
+def scaled(profile):
+    spread = max(profile.values()) - min(profile.values())
+    return {key: GRADIENT * value / spread for key, value in profile.items()}
+
+
+def shapes():
+    """The geometric shapes, each scaled to 1 %."""
+    return [
+        ("linear along x", linear(0.0)),
+        ("linear along y", linear(math.pi / 2)),
+        ("bowl", bowl()),
+        ("bow along x", bow(0)),
+        ("bow along y", bow(1)),
+        ("saddle", saddle()),
+    ]
+
+
+def search_profiles():
+    return [profile for _, profile in shapes()]
+
+
+# INL and DNL
+
+def cell_currents(place, profile):
     currents = np.zeros(len(CELLS))
     for key, cell in place.items():
         if cell != "spare":
-            currents[cell] += units[key]
+            currents[cell] += 1 + profile[key]
     return currents
 
 
-STEERING = np.array([cell_on(code) for code in range(256)])
+def inl_dnl(place, profile):
+    currents = cell_currents(place, profile)
+    fit = endpoint_fit(2 * STEERING @ currents - currents.sum())
+    return fit.worst_inl()[0], fit.worst_dnl()[0]
 
 
-def difference(currents):
-    return 2 * STEERING @ currents - currents.sum()
+def worst(figures):
+    """Largest INL and largest DNL of a list of (INL, DNL) pairs, each on its own."""
+    figures = list(figures)
+    if not figures:
+        raise GradientError("no figures to take the worst of")
+    return max(inl for inl, _ in figures), max(dnl for _, dnl in figures)
 
 
-def worst_inl(place, units):
-    return endpoint_fit(difference(cell_currents(place, units))).worst_inl()[0]
+def table(placements, drops):
+    """(INL, DNL) of every shape for each placement, the worst direction third and the supply drop last.
 
-
-def main():
+    drops holds the unit drops of each placement's own drawing, by the placement's name.
+    """
+    gm_id = unit_gm_id()
     rows = []
-    for name, place in (("drawn", placement()), ("row by row", row_by_row())):
-        slope = max(worst_inl(place, linear(2 * math.pi * step / ANGLES)) for step in range(ANGLES))
-        bow = worst_inl(place, quadratic())
-        rows.append((name, slope, bow))
-    print(f"| placement | linear 1 % edge to edge, worst direction | quadratic 1 % centre to corner |")
-    print("|---|---|---|")
-    for name, slope, bow in rows:
-        print(f"| {name} | {slope:.4f} LSB | {bow:.4f} LSB |")
+    for name, place in placements:
+        profiles = shapes() + [("supply drop", scaled(supply(drops[name], gm_id, place)))]
+        figures = [(shape, inl_dnl(place, profile)) for shape, profile in profiles]
+        slope = worst(inl_dnl(place, linear(2 * math.pi * step / ANGLES)) for step in range(ANGLES))
+        figures.insert(2, ("linear, worst direction", slope))
+        rows.append((name, figures))
+    return rows
+
+
+def load_placement(path):
+    """placement() of another placement module, such as an earlier commit's."""
+    path = Path(path)
+    if not path.is_file():
+        raise GradientError(f"{path}: no such file")
+    try:
+        found = runpy.run_path(str(path)).get("placement")
+        place = found() if callable(found) else None
+    except Exception as error:
+        raise GradientError(f"{path}: {type(error).__name__}: {error}") from None
+    if not callable(found):
+        raise GradientError(f"{path}: defines no placement()")
+    if not isinstance(place, dict) or set(place) != set(GRID):
+        raise GradientError(f"{path}: placement() does not cover the {SIDE} x {SIDE} grid")
+    for cell, size in enumerate(CELLS):
+        count = sum(1 for value in place.values() if value == cell)
+        if count != size:
+            raise GradientError(f"{path}: cell {cell} has {count} units, not {size}")
+    return place
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("placement", nargs="?", help="a placement module to table in place of the drawn one")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.placement:
+            drawn = (Path(arguments.placement).name, load_placement(arguments.placement))
+        else:
+            drawn = ("drawn", placement())
+        placements = [drawn, ("row by row", row_by_row())]
+        drops = {name: LAYOUT.unit_drops(LAYOUT.draw(place)) for name, place in placements}
+        rows = table(placements, drops)
+    except GradientError as error:
+        print(f"gradient: {error}", file=sys.stderr)
+        return 1
+    print("| shape | placement | INL | DNL |")
+    print("|---|---|---|---|")
+    for index in range(len(rows[0][1])):
+        for name, figures in rows:
+            shape, (inl, dnl) = figures[index]
+            print(f"| {shape} | {name} | {inl:.4f} LSB | {dnl:.4f} LSB |")
+    for name, figures in rows:
+        inl, dnl = worst(pair for _, pair in figures)
+        print(f"| worst | {name} | {inl:.4f} LSB | {dnl:.4f} LSB |")
+
+    name, place = drawn
+    change = supply(drops[name], unit_gm_id(), place)
+    inl, dnl = inl_dnl(place, change)
+    print(f"\nsupply drop as drawn: {1e3 * max(drops[name].values()):.3f} mV at most, unit current "
+          f"{100 * (max(change.values()) - min(change.values())):.3f} % from end to end, "
+          f"{name} placement {inl:.4f} LSB INL and {dnl:.4f} LSB DNL")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

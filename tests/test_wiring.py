@@ -1,11 +1,13 @@
-import sys
+import importlib.util
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "layout"))
-import odisyn_core as core  # noqa: E402
+# by path, because the netlist generator is also a module named odisyn_core
+_spec = importlib.util.spec_from_file_location("core_layout", ROOT / "layout" / "odisyn_core.py")
+core = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(core)
 
 OHMS = {layer: 0.0 for layer in core.NAMES}
 OHMS.update({core.METAL2: 0.1, core.METAL1: 0.2, core.VIA1: 12.0})
