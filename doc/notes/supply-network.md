@@ -22,14 +22,14 @@ Every tie band has a Metal4 strap over it, joined to the band by a stack of 2 x 
 
 | Layout | Corner | unit_drop_mv | unit_spread_mv | output_drop_mv | inl_lsb | dnl_lsb | full_scale_change_pct |
 |---|---|---|---|---|---|---|---|
-| as first drawn | tt_1v20_27c | 6.90 | 5.04 | 8.43 | 0.032 | 0.036 | -3.80 |
-| as first drawn | ss_1v14_0c | 6.82 | 4.98 | 8.34 | 0.034 | 0.038 | -3.96 |
-| as first drawn | ff_1v26_85c | 7.00 | 5.12 | 8.55 | 0.029 | 0.033 | -3.50 |
+| as first drawn | tt_1v20_27c | 6.90 | 5.04 | 8.43 | 0.312 | 0.278 | -3.80 |
+| as first drawn | ss_1v14_0c | 6.82 | 4.98 | 8.33 | 0.325 | 0.290 | -3.96 |
+| as first drawn | ff_1v26_85c | 7.00 | 5.12 | 8.55 | 0.286 | 0.255 | -3.50 |
 | redrawn | tt_1v20_27c | 0.148 | 0.051 | 0.637 | 0.0007 | 0.0006 | -0.10 |
 | redrawn | ss_1v14_0c | 0.147 | 0.051 | 0.631 | 0.0006 | 0.0007 | -0.10 |
 | redrawn | ff_1v26_85c | 0.150 | 0.052 | 0.644 | 0.0005 | 0.0005 | -0.09 |
 
-The first drawing was solved once by a copy of the layout script that records its wiring in the same way (not kept), with the placement of today. Its full-scale loss agrees with the design review's estimate (3.9%), but its INL and DNL from the drops alone read 0.03 LSB here against the review's 0.33 and 0.30 LSB. The bench takes INL and DNL from the cell currents alone, and the four mirrored groups of each unary cell average the drop profile, so the unary cells differ by at most 0.18% of 16 LSB. The review's figures came from the whole linearity bench with offset sources, which this bench does not repeat.
+The first drawing was solved once, with its own placement (commit 1e54a2b), by a copy of the layout script that records its wiring in the same way (not kept). Its full-scale loss (3.8% at tt_1v20_27c) and its INL and DNL from the drops alone (0.31 and 0.28 LSB) agree with the design review's estimate of 3.9%, 0.33 LSB and 0.30 LSB. With the switching order of today (switching-order.md) the same wiring would cost only 0.032 LSB of INL and 0.036 LSB of DNL, because the spread binary units and the new grouping average the drop profile, but the 3.8% of full scale would still be lost.
 
 ## Failures on the way
 
