@@ -1,0 +1,204 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TOOL = ROOT / "tools" / "glitch.py"
+CASES = Path(__file__).resolve().parent / "cases"
+
+sys.path.insert(0, str(TOOL.parent))
+import glitch  # noqa: E402
+
+VDD = 1.14
+LSB_HIGH = 1.5e-6
+LSB_LOW = 0.375e-6
+SAMPLE = 100e-12
+START, STOP = 50e-9, 132e-9
+
+# the deck's codes: 0 until 60 ns, then 255, 127, 128 and 127 at 20 ns intervals
+EDGES = [(60e-9, 510), (80e-9, -256), (100e-9, 2), (120e-9, -2)]
+
+# extra shapes after an edge, as (time after the edge in ns, height in LSB) vertices on the grid
+RECTANGLE = [(0.3, 0), (0.4, -0.6), (0.9, -0.6), (1.0, 0)]
+TRIANGLE = [(0.3, 0), (0.6, 0.9), (0.9, 0)]
+RECTANGLE_AREA = -0.36
+TRIANGLE_AREA = 0.27
+
+
+def flipped(shape):
+    return [(time, -height) for time, height in shape]
+
+
+def waveform(tau=1.2e-9, delay=0.5e-9, lsb=LSB_HIGH, up=(), down=(), skip=()):
+    time = np.round(np.arange(START, STOP + SAMPLE / 2, SAMPLE) / SAMPLE) * SAMPLE
+    difference = np.full(time.shape, -255 * lsb)
+    for edge, steps in EDGES:
+        if edge in skip:
+            continue
+        elapsed = np.maximum(time - edge - delay, 0)
+        difference += steps * lsb * (1 - np.exp(-elapsed / tau))
+    for edge, shape in ((100e-9, up), (120e-9, down)):
+        if shape:
+            at = [edge + offset * 1e-9 for offset, _ in shape]
+            difference += lsb * np.interp(time, at, [height for _, height in shape], left=0, right=0)
+
+    # 100 ps clock edges, falling through half the supply at 20 ns + k 20 ns
+    phase = np.round((time % 20e-9) / SAMPLE)
+    clock = np.where(phase < 100, 0.0, VDD)
+    clock[phase == 0] = VDD / 2
+    clock[phase == 100] = VDD / 2
+    return time, difference, clock
+
+
+def text(time, difference, clock):
+    rows = [f" {a:.10e} {b:.10e} {c:.6e}" for a, b, c in zip(time, difference, clock)]
+    return "\n".join([" time              difference        clock", *rows]) + "\n"
+
+
+def edited(content, line, change):
+    lines = content.splitlines()
+    lines[line - 1] = change(lines[line - 1])
+    return "\n".join(lines) + "\n"
+
+
+def build_cases():
+    ideal = text(*waveform())
+    stopped = waveform()
+    stopped[2][(stopped[0] > 99e-9) & (stopped[0] < 102e-9)] = VDD
+    backwards = ideal.splitlines()
+    backwards[301], backwards[302] = backwards[302], backwards[301]
+    cases = {
+        "ideal": ideal,
+        "low_range": text(*waveform(tau=1.0e-9, delay=0.3e-9, lsb=LSB_LOW)),
+        "up_rectangle": text(*waveform(up=RECTANGLE, down=TRIANGLE)),
+        "down_rectangle": text(*waveform(up=TRIANGLE, down=flipped(RECTANGLE))),
+        "garbled": edited(ideal, 400, lambda row: " ".join(
+            [row.split()[0], row.split()[1][:4] + "O" + row.split()[1][5:], row.split()[2]])),
+        "nan": edited(ideal, 500, lambda row: " ".join([*row.split()[:2], "nan"])),
+        "two_fields": edited(ideal, 600, lambda row: " ".join(row.split()[:2])),
+        "header": edited(ideal, 1, lambda row: " time i(vmp) clock"),
+        "backwards": "\n".join(backwards) + "\n",
+        "clock_stopped": text(*stopped),
+        "no_up_step": text(*waveform(skip=(100e-9,))),
+        "short": "\n".join(ideal.splitlines()[:552]) + "\n",
+        "empty": "",
+    }
+    return {f"glitch_{name}.txt": content for name, content in cases.items()}
+
+
+def case(name):
+    return CASES / f"glitch_{name}.txt"
+
+
+def cli(*arguments):
+    environment = {**os.environ, "OPENBLAS_NUM_THREADS": "1", "OMP_NUM_THREADS": "1"}
+    return subprocess.run([sys.executable, str(TOOL), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=60, env=environment)
+
+
+def figures(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\S+)", line)
+        assert match, f"unparsed line {line!r}"
+        values[match[1]] = float(match[2])
+    return values
+
+
+# committed inputs
+
+def test_cases_are_current():
+    for name, content in build_cases().items():
+        path = CASES / name
+        assert path.is_file(), f"{path} is missing, run python3 tests/test_glitch.py"
+        assert path.read_text() == content, f"{path} is stale, run python3 tests/test_glitch.py"
+
+
+# single-pole steps alone
+
+@pytest.mark.parametrize("name, tau_ns, delay_ns, lsb_ua", [
+    ("ideal", 1.2, 0.5, 1.5),
+    ("low_range", 1.0, 0.3, 0.375),
+])
+def test_ideal_steps_read_zero(name, tau_ns, delay_ns, lsb_ua):
+    result = cli(case(name))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["tau_ns", "delay_ns", "lsb_ua", "glitch_up_lsb_ns", "glitch_down_lsb_ns",
+                            "glitch_up_magnitude_lsb_ns", "glitch_down_magnitude_lsb_ns",
+                            "residual_up_lsb", "residual_down_lsb", "peak_residual_lsb"]
+    assert values["tau_ns"] == pytest.approx(tau_ns, rel=1e-4)
+    assert values["delay_ns"] == pytest.approx(delay_ns, abs=1e-4)
+    assert values["lsb_ua"] == pytest.approx(lsb_ua, rel=1e-4)
+    for figure in ("glitch_up_lsb_ns", "glitch_down_lsb_ns", "peak_residual_lsb"):
+        assert abs(values[figure]) < 1e-3, figure
+
+
+# known areas in both directions and both orders
+
+@pytest.mark.parametrize("name, up, down, up_peak, down_peak", [
+    ("up_rectangle", RECTANGLE_AREA, TRIANGLE_AREA, 0.6, 0.9),
+    ("down_rectangle", TRIANGLE_AREA, -RECTANGLE_AREA, 0.9, 0.6),
+])
+def test_known_areas(name, up, down, up_peak, down_peak):
+    reference, rising, falling = glitch.measure(case(name))
+    assert reference.tau == pytest.approx(1.2e-9, rel=1e-4)
+    assert rising.area * 1e9 == pytest.approx(up, abs=2e-3)
+    assert falling.area * 1e9 == pytest.approx(down, abs=2e-3)
+    assert rising.lsb == pytest.approx(LSB_HIGH, rel=1e-4)
+    assert falling.lsb == pytest.approx(LSB_HIGH, rel=1e-4)
+
+    result = cli(case(name))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["glitch_up_lsb_ns"] == pytest.approx(up, abs=2e-3)
+    assert values["glitch_down_lsb_ns"] == pytest.approx(down, abs=2e-3)
+    assert values["glitch_up_magnitude_lsb_ns"] == pytest.approx(abs(up), abs=2e-3)
+    assert values["glitch_down_magnitude_lsb_ns"] == pytest.approx(abs(down), abs=2e-3)
+    assert values["residual_up_lsb"] == pytest.approx(up_peak, abs=2e-3)
+    assert values["residual_down_lsb"] == pytest.approx(down_peak, abs=2e-3)
+    assert values["peak_residual_lsb"] == pytest.approx(max(up_peak, down_peak), abs=2e-3)
+
+
+# bad inputs
+
+BAD = [
+    ("absent", "no such file"),
+    ("empty", "no header"),
+    ("header", "header 'time i\\(vmp\\) clock', expected 'time difference clock'"),
+    ("garbled", "line 400: difference .* is not a number"),
+    ("nan", "line 500: clock 'nan' is not finite"),
+    ("two_fields", "line 600: expected 3 fields, found 2"),
+    ("backwards", "line 303: time does not increase"),
+    ("clock_stopped", "0 falling clock edges within 1 ns of 100 ns, expected 1"),
+    ("no_up_step", "the step at 100.000 ns is [+-]0.0\\d\\d LSB of the full-scale step, expected \\+2"),
+    ("short", "does not cover 108.500 to 109.500 ns"),
+]
+
+
+@pytest.mark.parametrize("name, message", BAD)
+def test_bad_input_fails(name, message):
+    with pytest.raises(glitch.GlitchError, match=message):
+        glitch.measure(case(name))
+
+    result = cli(case(name))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert re.search(message, result.stderr)
+
+
+def test_usage_error():
+    result = cli()
+    assert result.returncode == 2
+    assert result.stdout == ""
+
+
+if __name__ == "__main__":
+    CASES.mkdir(exist_ok=True)
+    for name, content in build_cases().items():
+        (CASES / name).write_text(content)

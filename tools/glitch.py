@@ -1,0 +1,223 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "difference", "clock")
+
+# switching edges of benches/glitch.sp: 0 to 255, 127 to 128 and 128 to 127
+FULL_SCALE_EDGE = 60e-9
+UP_EDGE = 100e-9
+DOWN_EDGE = 120e-9
+EDGE_TOLERANCE = 1e-9
+
+LEVEL_BEFORE = 2e-9
+LEVEL_POINTS = 41
+FULL_SCALE_WINDOW = 19.5e-9
+FINAL_SPAN = 1e-9
+FULL_SCALE_STEPS = 510
+GLITCH_STEPS = 2
+STEP_TOLERANCE = 0.25
+
+# the glitch windows end short of the next rising clock edge, where the following code is
+# sampled and the held gates take a small kick
+GLITCH_WINDOW = 9.5e-9
+
+# the time constant is fitted where 20% to 0.5% of the full-scale step is left
+TAIL_START = 0.2
+TAIL_END = 0.005
+TAIL_POINTS = 5
+
+
+class GlitchError(ValueError):
+    pass
+
+
+@dataclass
+class Waveform:
+    path: str
+    time: np.ndarray
+    difference: np.ndarray
+    clock: np.ndarray
+
+
+@dataclass
+class Step:
+    delay: float
+    tau: float
+    size: float
+
+
+@dataclass
+class Glitch:
+    area: float
+    peak: float
+    lsb: float
+
+
+def read_waveform(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GlitchError(f"{path}: no such file")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].strip():
+        raise GlitchError(f"{path}: no header")
+    header = tuple(lines[0].split())
+    if header != COLUMNS:
+        raise GlitchError(f"{path}: header {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(COLUMNS):
+            raise GlitchError(f"{path}: line {number}: expected {len(COLUMNS)} fields, found {len(fields)}")
+        values = []
+        for name, field in zip(COLUMNS, fields):
+            try:
+                value = float(field)
+            except ValueError:
+                raise GlitchError(f"{path}: line {number}: {name} {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise GlitchError(f"{path}: line {number}: {name} {field!r} is not finite")
+            values.append(value)
+        rows.append(values)
+    if not rows:
+        raise GlitchError(f"{path}: no data rows")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        line = int(np.argmax(np.diff(table[:, 0]) <= 0)) + 3
+        raise GlitchError(f"{path}: line {line}: time does not increase")
+    return Waveform(str(path), table[:, 0], table[:, 1], table[:, 2])
+
+
+def falling_edge(wave, nominal):
+    level = (wave.clock.max() + wave.clock.min()) / 2
+    above = wave.clock > level
+    crossings = np.nonzero(above[:-1] & ~above[1:])[0]
+    times = [wave.time[i] + (wave.time[i + 1] - wave.time[i]) * (wave.clock[i] - level)
+             / (wave.clock[i] - wave.clock[i + 1]) for i in crossings]
+    near = [time for time in times if abs(time - nominal) <= EDGE_TOLERANCE]
+    if len(near) != 1:
+        raise GlitchError(f"{wave.path}: {len(near)} falling clock edges within 1 ns of "
+                          f"{nominal * 1e9:g} ns, expected 1")
+    return near[0]
+
+
+def level(wave, start, stop):
+    if start < wave.time[0] or stop > wave.time[-1]:
+        raise GlitchError(f"{wave.path}: the waveform does not cover {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
+    times = np.linspace(start, stop, LEVEL_POINTS)
+    return np.interp(times, wave.time, wave.difference), times
+
+
+def window(wave, start, stop, kink=None):
+    inside = wave.time[(wave.time > start) & (wave.time < stop)]
+    times = np.union1d(inside, [start, stop] + ([kink] if kink is not None and start < kink < stop else []))
+    return times, np.interp(times, wave.time, wave.difference)
+
+
+def single_pole(time, edge, step):
+    elapsed = np.maximum(time - edge - step.delay, 0)
+    return 1 - np.exp(-elapsed / step.tau)
+
+
+def full_scale_step(wave, edge):
+    before = level(wave, edge - LEVEL_BEFORE, edge)[0].mean()
+    end = edge + FULL_SCALE_WINDOW
+    size = level(wave, end - FINAL_SPAN, end)[0].mean() - before
+    if size <= 0:
+        raise GlitchError(f"{wave.path}: the full-scale step does not rise")
+
+    time, difference = window(wave, edge, end)
+    left = 1 - (difference - before) / size
+    high = np.nonzero(left > TAIL_START)[0]
+    if not len(high):
+        raise GlitchError(f"{wave.path}: the full-scale step never lies {TAIL_START:.0%} short of its end")
+    first = high[-1] + 1
+    low = np.nonzero(left[first:] < TAIL_END)[0]
+    if not len(low):
+        raise GlitchError(f"{wave.path}: the full-scale step never comes within {TAIL_END:.1%} of its end")
+    last = first + low[0]
+    if last - first < TAIL_POINTS:
+        raise GlitchError(f"{wave.path}: {last - first} samples in the tail of the full-scale step, "
+                          f"at least {TAIL_POINTS} needed")
+    slope = np.polyfit(time[first:last], np.log(left[first:last]), 1)[0]
+    if slope >= 0:
+        raise GlitchError(f"{wave.path}: the tail of the full-scale step does not decay")
+    tau = -1 / slope
+
+    # the delay makes the single pole's area equal to that of the step. The residual, not the
+    # step, is integrated, so that coarse time points in the tail cost no accuracy.
+    def excess(delay):
+        step = Step(delay, tau, size)
+        time, difference = window(wave, edge, end, kink=edge + delay)
+        return np.trapezoid((difference - before) / size - single_pole(time, edge, step), time)
+
+    early, late = 0.0, FULL_SCALE_WINDOW / 2
+    if excess(early) > 0 or excess(late) < 0:
+        raise GlitchError(f"{wave.path}: no delay within {late * 1e9:g} ns fits the full-scale step")
+    for _ in range(60):
+        middle = (early + late) / 2
+        early, late = (middle, late) if excess(middle) < 0 else (early, middle)
+    return Step((early + late) / 2, tau, size)
+
+
+def glitch(wave, edge, reference, rising):
+    before = level(wave, edge - LEVEL_BEFORE, edge)[0].mean()
+    end = edge + GLITCH_WINDOW
+    final, times = level(wave, end - FINAL_SPAN, end)
+    size = ((final - before) / single_pole(times, edge, reference)).mean()
+
+    steps = size / reference.size * FULL_SCALE_STEPS
+    expected = GLITCH_STEPS if rising else -GLITCH_STEPS
+    if abs(steps / expected - 1) > STEP_TOLERANCE:
+        raise GlitchError(f"{wave.path}: the step at {edge * 1e9:.3f} ns is {steps:+.3f} LSB of the "
+                          f"full-scale step, expected {expected:+d}")
+    lsb = abs(size) / GLITCH_STEPS
+
+    time, difference = window(wave, edge, end, kink=edge + reference.delay)
+    residual = difference - before - size * single_pole(time, edge, reference)
+    return Glitch(np.trapezoid(residual, time) / lsb, np.abs(residual).max() / lsb, lsb)
+
+
+def measure(path):
+    wave = read_waveform(path)
+    reference = full_scale_step(wave, falling_edge(wave, FULL_SCALE_EDGE))
+    up = glitch(wave, falling_edge(wave, UP_EDGE), reference, rising=True)
+    down = glitch(wave, falling_edge(wave, DOWN_EDGE), reference, rising=False)
+    return reference, up, down
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="glitch impulse at the major carry from benches/glitch.sp")
+    parser.add_argument("waveform", help="glitch.txt written by the deck")
+    args = parser.parse_args(argv)
+    try:
+        reference, up, down = measure(args.waveform)
+    except GlitchError as error:
+        print(f"glitch: {error}", file=sys.stderr)
+        return 1
+    figures = {
+        "tau_ns": reference.tau * 1e9,
+        "delay_ns": reference.delay * 1e9,
+        "lsb_ua": up.lsb * 1e6,
+        "glitch_up_lsb_ns": up.area * 1e9,
+        "glitch_down_lsb_ns": down.area * 1e9,
+        "glitch_up_magnitude_lsb_ns": abs(up.area) * 1e9,
+        "glitch_down_magnitude_lsb_ns": abs(down.area) * 1e9,
+        "residual_up_lsb": up.peak,
+        "residual_down_lsb": down.peak,
+        "peak_residual_lsb": max(up.peak, down.peak),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
