@@ -6,12 +6,14 @@ RAMP_RUNS := build/signoff/odisyn.sim.ramp/spec/ramp
 PACKAGES := build/packages.stamp
 FLOW_DIR := build/flow
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+DRAWN_BLOCKS := odisyn_core
+
+.PHONY: all build generated check-generated flow test ramp plot datasheet-plots sizing headroom resetlatch mismatch crossings layout antenna gradient clean
+
+# the first target is the default goal, so logic.mk comes in below it
+all: ramp plot
 
 include logic.mk
-
-.PHONY: all build generated check-generated flow test ramp plot datasheet-plots sizing headroom resetlatch mismatch crossings layout gradient clean
-
-all: ramp plot
 
 build: $(PACKAGES) logic generated layout flow
 
@@ -54,6 +56,10 @@ datasheet-plots: $(PACKAGES)
 
 layout: $(PACKAGES)
 	python3 layout/odisyn_core.py --png doc/odisyn_core_layout.png
+
+# the kit's antenna deck on the GDS of every drawn block in build/layout
+antenna: $(PACKAGES)
+	python3 tools/antenna.py $(DRAWN_BLOCKS:%=build/layout/%.gds) --out build/antenna
 
 gradient: $(PACKAGES)
 	python3 layout/gradient.py

@@ -1,6 +1,7 @@
 odisyn full scale at both ranges
 
-* gates from the code as the latches drive them, see the linearity bench
+* no latches here, because a latch's loop stops the DC sweep. B sources drive each switch
+* gate from the code through the on-resistance of the latch driver that holds it.
 .include $ROOT/spice/odisyn.spice
 .include $ROOT/benches/environment.inc
 .include $ROOT/benches/static_code.inc

@@ -2,7 +2,7 @@ odisyn static linearity, every code in a DC sweep
 
 * The latches are left out. Their regenerative loop and the kit inverters' gain both stop
 * the DC sweep at every code, and statically a latch only pulls each switch gate to a rail,
-* so the code drives each gate to its rail through the on-resistance of the driver that holds it.
+* so B sources drive each gate from the code through the on-resistance of the driver that holds it.
 
 .include $ROOT/spice/odisyn.spice
 .include $ROOT/benches/environment.inc

@@ -88,12 +88,14 @@ def environment(name):
 
 
 def deck(title, body, control):
+    # the static DAC has no latches, whose loop stops a DC sweep, so B sources drive each
+    # switch gate from the code through the on-resistance of the latch driver
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {ROOT}/benches/{name}" for name in
               ("environment.inc", "static_code.inc", "static_dac.inc")]
-    return "\n".join(lines) + body + ".control\n" + control + ".endc\n.end\n"
+    return "\n".join(lines) + body + ".control\nset num_threads=1\n" + control + ".endc\n.end\n"
 
 
 def ngspice(folder, name, text):

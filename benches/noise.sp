@@ -2,6 +2,8 @@ odisyn output noise at code 255, an estimate from .noise
 
 * ngspice has no periodic noise analysis, so this is the noise of the DAC held at code 255,
 * not of the clocked circuit; it holds the 50 MOhm source resistance of the reference.
+* The latches are left out, as in the linearity bench, and B sources drive each switch gate
+* from the code through the on-resistance of the latch driver that holds it.
 
 .include $ROOT/spice/odisyn.spice
 .include $ROOT/benches/environment.inc

@@ -30,6 +30,12 @@ The ramp and power benches are about four times over the plan, for the reasons i
 
 Before the drawn core, on the schematic core with the estimated wiring and the bias drawn with `m=`, the same whole run took 11.7 minutes, the ramp 544 to 575 s a run, linearity 15 to 43 s, settle 102 s, power 311 s and rangestep 22 s.
 
+## Static sweep
+
+The linearity and model benches now sweep whole codes, with a gate drive that makes before it breaks between codes, in place of tenths of a code (Static linearity sweep). On the same netlists a linearity run took 25 to 33 s of CPU in place of 139 to 165 s, and the four runs of `signoff sim signoff/odisyn.toml linearity --corner ss_1v14_0c --samples 2 --at range_high=0,1 -j 2` took 24 to 29 s each. The sign-off's 30 linearity runs thus need about 15 CPU minutes. A model run of `signoff sim signoff/odisyn.toml model --corner tt_1v20_27c --samples 2 --at range_high=0 -j 1` took about 57 s, of which about 37 s were ngspice, against the 79 to 93 s above. The `minutes` of both benches were left as they were.
+
+On the core with its supply mesh (commit 31da51e) the ramp took 1,067 to 1,197 s a run at tt_1v20_27c, low range, two runs at a time, against 605 s in the table above (Static linearity against the ramp).
+
 ## Solver and truncation tolerance of the ramp and power benches
 
 Nearly all of the time of these two benches goes into evaluating the kit's PSP model. A `rusage all` added to a copy of the power deck on the schematic core (commit b2ceccb) gave 193 s of transient analysis, of which 173 s were spent loading the matrix, 10.5 s factoring it and 3.8 s solving it with ngspice's default Sparse 1.3. The time therefore falls only with fewer Newton iterations, and a cheaper solver saves a few percent at most. The pieces below were plain `ngspice -b` runs of copies of the decks that signoff wrote, with the stop time cut.
