@@ -8,7 +8,17 @@ signoff sim signoff/odisyn.toml linearity --samples 30 --seed 1 -j 4 --out build
 
 Each corner gets 30 runs at the low range, judged on max abs INL, and 30 at the high range, judged on max abs DNL. The target passes no `--schematic`, so it simulates whatever the configuration holds. It was run twice, with the bias drawn one instance a unit (bias-mismatch.md) both times: first on the schematic core (255 unit instances with the wiring estimates), then on the C-only extraction of the drawn core, which the configuration now holds. The extraction draws other mismatch at the same seed, because it holds the dummies and every finger as devices of their own, so the two runs are two sets of 30 samples, not the same samples twice.
 
-Extracted core (`make mismatch`, 2,520 s of wall time on eight cores shared with other runs):
+Extracted core with its supply mesh and the switching order of today (`make mismatch` at commit 719e37a, whole-code sweep, 1,258 s of wall time on eight cores shared with other runs):
+
+| Corner | INL worst | INL mean | INL sigma | DNL worst | DNL mean | DNL sigma |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 0.409 | 0.228 | 0.078 | 0.173 | 0.102 | 0.035 |
+| ss_1v14_0c | 0.431 | 0.240 | 0.082 | 0.180 | 0.106 | 0.036 |
+| ff_1v26_85c | 0.368 | 0.205 | 0.070 | 0.160 | 0.094 | 0.033 |
+
+The worst INL at every corner comes from seed 10014 and the worst DNL from seed 10003. The placement and the device order of the extraction changed with the redrawn core, so these are other samples than those of the first drawing below, at the same seeds.
+
+Extracted core as first drawn (`make mismatch`, recorded at commit 3fe9de4, sweep in tenths of a code, 2,520 s of wall time on eight cores shared with other runs):
 
 | Corner | INL worst | INL mean | INL sigma | DNL worst | DNL mean | DNL sigma |
 |---|---|---|---|---|---|---|
