@@ -131,3 +131,155 @@ The first whole circuit was reviewed by reading its netlists, benches and notes,
      - fsratio, rangestep, headroom, linearity with two samples, latch and resetlatch run at each crossing (``make crossings``). The IP has no kit resistor or capacitor, so passives against transistors applies only to the loads, which are ideal by design.
      - ``doc/notes/crossings.md``: every row and budget met; smallest margin 56 mV on the cascode at mos_ss, 1.14 V, 85 C; the latch closes 58.7 ps after CLK rises at worst
      - fixed
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The specification stood whole when the drawn core, the model and the flow were reviewed by reading the layout script, its GDS, the extraction, the model, the latch bench, the datasheet and every configuration, by rerunning the kit's DRC decks on a copy, and by solving the drawn wiring as a resistor network. The C-only extraction holds no wiring resistance, so the first two findings passed every bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - T1
+     - The whole array was fed through one 0.3 um Metal2 line from the VDD pin at the top of the left edge, one via1 a row. Solved with the units at their bias, the unit sources sat 1.9 to 6.9 mV low at the high range, the full scale fell 3.8%, and the drops alone gave 0.31 LSB of INL and 0.28 LSB of DNL.
+     - high
+     - A mesh: Metal4 straps over every tie band, joined to it at every column boundary; Metal5 lines at the column boundaries; a TopMetal1 frame round the core that carries the VDD pin and feeds both ends of every strap. The layout script writes its DC wiring as resistors, and the supply bench solves them with the units at their bias, as rows of the project's own at every corner.
+     - supply bench (``benches/supply.sp``), rows supply_drop, supply_spread and output_drop: 0.150 mV at most, a spread of 0.052 mV, INL and DNL of 0.0007 LSB from the drops, full scale 0.10% low (``doc/notes/supply-network.md``, before and after)
+     - fixed
+   * - T2
+     - The drawn order traded DNL for INL: under a 1% centre-to-corner bowl, 0.16 LSB of INL but 0.24 LSB of DNL, because the binary cells sat together at the bottom of the bowl.
+     - medium
+     - Binary units spread over the grid about its centre, and the grouping and order of the unary cells searched against the worst of INL and DNL over linear, bowl, bow and saddle gradients; the gradient script prints both for each shape and for the supply's own drop profile.
+     - ``python3 layout/gradient.py``: worst over the shapes 0.033 LSB of INL and 0.035 LSB of DNL for the drawn placement, 0.677 and 0.319 LSB row by row (``doc/notes/switching-order.md``)
+     - fixed
+   * - T3
+     - IOUTP and IOUTN were 0.2 um Metal3 lines of about 97 um, so the far switch drain sat 8.4 mV above its pin at full scale; the core had no substrate tie.
+     - medium
+     - Each output a Metal3 line as wide as its switches, fed by a stacked via1 and via2 on every drain stripe; a ring of the kit's ptap1 on VSS round the NWell, and a VSS port on the core.
+     - supply bench, row output_drop: 0.64 mV at most against 2 mV; LVS of ``signoff/odisyn_core.toml`` with the VSS port
+     - fixed
+   * - T4
+     - Metal2 drain tracks covered 0 to 40% of a unit's gate.
+     - low
+     - Six Metal2 tracks over every row of units, with a piece on VDD wherever no cell's track runs; the supply straps lie over the tie bands and the Metal5 lines over the gaps between units.
+     - ``layout/odisyn_core.py``; DRC and LVS of ``signoff/odisyn_core.toml``
+     - fixed
+   * - T5
+     - The latch bench loaded a gate with one 2 um finger; with each cell's own switch the gate delays spread 76 ps over the 19 cells at ss_1v14_0c.
+     - medium
+     - A large latch with wider drivers, data stacks and enable inverter for cell 3 and the unary cells, odisyn_latch for cells 0 to 2; the latch bench holds one latch for each load the core gives a gate, with the extraction's gate lines.
+     - latch bench: spread 45.2 ps at ss_1v14_0c, close 56.9 ps after CLK rises at ff_1v26_85c (``doc/notes/latch.md``); glitch bench and rows glitch_up and glitch_down at tt_1v20_27c and ss_1v14_0c (``doc/notes/glitch.md``)
+     - fixed
+   * - T6
+     - The benches of inl_low, dnl_high, fs_ratio and the model drive the switch gates from B sources through the drivers' on-resistance, while the README said the latches are schematics in every bench.
+     - medium
+     - Said in each of those benches and in the README. The bias and the core come first in the top netlist and in the static benches, so both draw the same mismatch at the same seed.
+     - linearity bench and ramp at tt_1v20_27c, low range, seeds 30001 and 30002: max abs INL equal within 0.0004 LSB, every code within 0.001 LSB (``doc/notes/static-against-ramp.md``)
+     - fixed
+   * - T7
+     - model_agreement is nearly circular: the cell currents come from the same sweep as the transistor INL, the mirror fault leaves the agreement at 0.007 LSB while the model's full scale falls 8.1%, and the model's time constant, delay and conductances are typed in from other runs.
+     - medium
+     - Cell currents and conductances from a separate measurement in the same netlist, with the outputs held, so that the model predicts the loaded INL; time constant and delay from a step in the model bench; the model's own full-scale error printed.
+     - none yet; built with the DEM mode, which reworks the model bench
+     - open
+   * - T8
+     - Figures below the simulator's resolution or without a run: range_change of 4e-7 LSB (0.14 pA), the 10-sample fsratio table from the schematic core, figures without a commit, "15 samples" for five seeds at each of three corners, and settling without its reference edge beside a latency of 18.82 ns.
+     - low
+     - range_change is quoted as a bound at the simulator's resolution; every figure of the README and datasheet names its command and commit; the fsratio table rerun on the extracted core; settling from the switching edge, with the latency from the sampling edge beside it.
+     - README and datasheet; ``signoff sim signoff/odisyn.toml fsratio --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 10`` on the extracted core
+     - fixed
+   * - T9
+     - The kit's antenna rules never ran, while the README said zero errors.
+     - low
+     - ``make antenna`` runs the kit's antenna deck on every drawn block and fails on any result or on a deck or report that cannot be read; ``.ci/run`` runs it.
+     - ``make antenna`` in ``.ci/run``: no result on odisyn_core; largest ratios 1.7 without a diode (limit 200) and 18 with one (limit 20,000) (``doc/notes/antenna.md``)
+     - fixed
+   * - T10
+     - 120 CPU minutes for the whole sign-off, an hour of wall time on a 2-core machine, before the latch and bias are extracted.
+     - medium
+     - The linearity sweep at whole codes, with a make-before-break drive that converges at every code, cuts the bench to about a fifth of its CPU; the whole sign-off is held to 120 CPU minutes (U2).
+     - ``.ci/run`` on a clean clone at commit 1601593: 35.6 minutes and about 184 CPU minutes of sign-off runs on a machine that runs the unchanged ramp 1.9 times slower than the one that measured 120; the same ramp costs 3% more with today's design (``doc/notes/bench-cpu.md``)
+     - open: not shown on the machine of the 120-minute figure
+   * - T11
+     - ``make`` on a clean clone ran no ramp, because logic.mk was included above ``all`` and its first target became the default goal.
+     - low
+     - logic.mk is included below ``all``.
+     - ``make -n`` on a clean clone lists the ramp and the plots
+     - fixed
+
+Review of the plan for the drawn DAC and the DEM mode
+-----------------------------------------------------
+
+The plan's new parts (the supply mesh and its bench, the drawn latch and bias, the glitch and DEM benches, the DEM rotation and the CPU budget) were reviewed by reading and by hand calculation, including a Monte Carlo of the DEM average.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - U1
+     - Once the bias is drawn, its two circuit faults, which patch its schematic alone, change nothing that a bench simulates.
+     - high
+     - The bias netlist and its layout written from one table of groups and units, and the faults patch that table.
+     - none yet; built with the drawn bias
+     - open
+   * - U2
+     - 100 CPU minutes cannot hold with the latch and bias extracted and the new benches.
+     - medium
+     - The budget is held at 120 CPU minutes, with the linearity sweep at whole codes as the first cut.
+     - as T10
+     - fixed for the drawn core; the latch and bias are not drawn yet
+   * - U3
+     - A glitch bench that takes the signed area of I+ minus I- reads about 3.4 LSB ns for an ideal DAC, because the load filters the 2 LSB step.
+     - medium
+     - The residual against a single-pole step whose delay and time constant come from a full-scale step in the same transient, each direction apart.
+     - glitch bench, ``tools/glitch.py`` and its tests (an ideal step reads zero)
+     - fixed
+   * - U4
+     - A drop of 0.5 mV from the pin can leave 0.35 mV across the active units, about 0.1 LSB of INL.
+     - medium
+     - The spread of the drop over the 255 unit sources held to 0.1 mV beside the drop itself.
+     - supply bench, row supply_spread: 0.052 mV at most
+     - fixed
+
+Budgets that are missed
+-----------------------
+
+No row misses, but these budgets of the plan do, each with the row it serves met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 15 40
+
+   * - Budget
+     - Plan
+     - Figure
+     - Row it serves, and its margin
+   * - switch common node, MSB cell at 24 uA, ss_1v14_0c, 0.38 V out
+     - at most 0.60 V
+     - 0.617 V
+     - every row at the crossings met; the switch stays saturated (headroom bench)
+   * - common-node dip during a full-scale step
+     - at most 50 mV
+     - 106 mV with the large latch
+     - settling at ss_1v14_0c, 9.03 ns against 15 ns (S5)
+   * - output time constant per side
+     - at most 1.15 ns
+     - 1.234 ns on the extracted core
+     - settling (S6)
+   * - power of one large latch with every line toggling
+     - 8 uW a latch
+     - 11.8 uW at tt_1v20_27c
+     - latches, drivers and logic within their 0.30 mW; power

@@ -44,7 +44,7 @@ The corners of the characterisation are tt_1v20_27c (typical process, 1.20 V, 27
 
 ## Timing
 
-CODE is sampled on the rising edge of CLK. The decoded lines reach the retiming latches within the high phase, and the latches pass them to the switches on the falling edge, so the output moves half a cycle after the sampling edge. The same rising edge closes the latches at most 62 ps after CLK rises, while the flow holds the logic's decoded lines to move no earlier than 200 ps after it, so a latch never takes the next code.
+CODE is sampled on the rising edge of CLK. The decoded lines reach the retiming latches within the high phase, and the latches pass them to the switches on the falling edge, so the output moves half a cycle after the sampling edge. The same rising edge closes the latches at most 77 ps after CLK rises, while the flow holds the logic's decoded lines to move no earlier than 200 ps after it, so a latch never takes the next code.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -52,13 +52,15 @@ CODE is sampled on the rising edge of CLK. The decoded lines reach the retiming 
 | CODE setup time to CLK rising | slow and fast corners, 5% derate | 0.03 | | | ns | flow, routed gates |
 | CODE hold time after CLK rising | slow and fast corners, 5% derate | 0.18 | | | ns | flow, routed gates |
 | decoded lines, earliest change after CLK rising | fast corner, 5% derate | 0.281 | | | ns | flow, routed gates |
-| latch closing after CLK rising | 29 ps at ff_1v26_85c, 62 ps at ss_1v14_0c | | | 62 | ps | latch bench, schematic latches |
+| latch closing after CLK rising | 57 ps at ff_1v26_85c, 77 ps at ss_1v14_0c | | | 77 | ps | latch bench, schematic latches |
+| switch gate delay after CLK falling, 19 cells | ss_1v14_0c | 229 | | 274 | ps | latch bench, schematic latches |
+| spread of the switch gate delays over the 19 cells | ss_1v14_0c (budget 50 ps) | | 45 | | ps | latch bench, schematic latches |
 | output start after the sampling edge | ss_1v14_0c, high range | | 10.51 | | ns | settle bench, extracted core |
-| output within 0.5 LSB after the sampling edge, full-scale step | ss_1v14_0c, high range | | | 18.82 | ns | settle bench, extracted core |
+| output within 0.5 LSB after the sampling edge (latency), full-scale step | ss_1v14_0c, high range | | | 19.53 | ns | settle bench, extracted core |
 
-The flow figures come from `flow/run.py` (the `flow` bench of the whole sign-off run), which times the routed block in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell views, which enclose the operating conditions. CODE is constrained to arrive between 0.5 ns and 4.0 ns after CLK rises, and both setup and hold hold with at least 0.32 ns to spare. The latency figures add the half cycle from the sampling edge to the falling edge (10 ns at 50 MHz) to the delay and the settling time that the settle bench measures from the falling edge.
+The flow figures come from `flow/run.py` (the `flow` bench of the whole sign-off run), which times the routed block in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell views, which enclose the operating conditions. CODE is constrained to arrive between 0.5 ns and 4.0 ns after CLK rises, and both setup and hold hold with at least 0.32 ns to spare. The latency figures add the half cycle from the sampling edge to the falling edge (10 ns at 50 MHz) to the delay and the settling time that the settle bench measures from the falling edge. The settling row of the specification (15 ns) counts from that falling edge. The latch figures come from `signoff sim signoff/odisyn.toml latch --corner CORNER` at each corner at commit 95e1f4b.
 
-RST_N clears the register and opens the latches whatever CLK does. Every switch gate reaches its code 0 level 0.39 ns (ss_1v14_0c) and 0.23 ns (ff_1v26_85c) after RST_N falls with CLK held high (`resetlatch` bench, schematic latches). RANGE is static. After it changes, the full scale is within 0.5 LSB of its final value after 1 us.
+RST_N clears the register and opens the latches whatever CLK does. Every switch gate reaches its code 0 level 0.35 ns (ss_1v14_0c) and 0.21 ns (ff_1v26_85c) after RST_N falls with CLK held high (`make resetlatch` at commit 1601593, schematic latches, extracted core). RANGE is static. After it changes, the full scale is within 0.5 LSB of its final value after 1 us.
 
 ## Electrical characteristics
 
@@ -86,8 +88,8 @@ Each figure names its source: the real-number model, the schematic, or the extra
 | full-scale error 1 us after a range change | ss_1v14_0c, either direction (limit 0.5 LSB) | | | 4e-7 | LSB | extracted, rangestep |
 | supply power | tt_1v20_27c, high range, 50 MS/s, codes 0 and 255 in turn (limit 1.3 mW) | | 0.790 | | mW | extracted core and routed logic gates, power (commit 1c3224d) |
 | unit output conductance | tt_1v20_27c, high range, low range | | 0.133, 0.012 | | nS | extracted, model |
-| output noise density at 1 MHz, code 255 | every corner, high range, low range | | 62.9, 19.3 | | pA/sqrt(Hz) | extracted, noise, an estimate |
-| output noise, 1 kHz to 25 MHz, code 255 | every corner, high range, low range | | 137.5, 42.8 | 140.4, 43.0 | nA rms | extracted, noise, an estimate |
+| output noise density at 1 MHz, code 255 | every corner, high range, low range | | 62.8, 19.3 | | pA/sqrt(Hz) | extracted, noise, an estimate (commit 1601593) |
+| output noise, 1 kHz to 25 MHz, code 255 | every corner, high range, low range | | 137.4, 43.0 | 140.2, 43.2 | nA rms | extracted, noise, an estimate (commit 1601593) |
 | model INL against the transistors, same seed | tt_1v20_27c, both ranges, 3 samples each (limit 0.1 LSB) | | | 0.0045 | LSB | model and extracted, model |
 | INL yield, max abs INL at or below 0.5 LSB | tt_1v20_27c, high range, 200 model arrays (stretch, at least 99%) | | 100 | | % | model, modelyield |
 | INL yield of the same bound, analytic | unit sigma(I)/I 0.527% | | 99.70 | | % | model, modelyield |
@@ -137,13 +139,13 @@ The power bench runs the whole DAC at tt_1v20_27c, high range, with codes 0 and 
 
 ## Noise
 
-ngspice has no periodic noise analysis, so the output noise is an estimate from `.noise` with the DAC held at code 255, not the noise of the clocked circuit. The loads are noiseless in this analysis, and the 50 MOhm source resistance of the reference is included. The figures are the current noise into IOUTP (`signoff sim signoff/odisyn.toml noise --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --at range_high=0,1 --samples 0`, extracted core).
+ngspice has no periodic noise analysis, so the output noise is an estimate from `.noise` with the DAC held at code 255, not the noise of the clocked circuit. The loads are noiseless in this analysis, and the 50 MOhm source resistance of the reference is included. The figures are the current noise into IOUTP (`signoff sim signoff/odisyn.toml noise --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --at range_high=0,1 --samples 0` at commit 1601593, extracted core).
 
 | Corner | Density at 1 MHz, high range | 1 kHz to 25 MHz, high range | Density at 1 MHz, low range | 1 kHz to 25 MHz, low range |
 |---|---|---|---|---|
-| tt_1v20_27c | 62.9 pA/sqrt(Hz) | 137.5 nA rms | 19.3 pA/sqrt(Hz) | 42.8 nA rms |
-| ss_1v14_0c | 62.7 pA/sqrt(Hz) | 140.4 nA rms | 19.3 pA/sqrt(Hz) | 43.0 nA rms |
-| ff_1v26_85c | 62.8 pA/sqrt(Hz) | 132.2 nA rms | 19.2 pA/sqrt(Hz) | 42.4 nA rms |
+| tt_1v20_27c | 62.8 pA/sqrt(Hz) | 137.4 nA rms | 19.3 pA/sqrt(Hz) | 43.0 nA rms |
+| ss_1v14_0c | 62.7 pA/sqrt(Hz) | 140.2 nA rms | 19.3 pA/sqrt(Hz) | 43.2 nA rms |
+| ff_1v26_85c | 62.8 pA/sqrt(Hz) | 132.0 nA rms | 19.2 pA/sqrt(Hz) | 42.6 nA rms |
 
 In the band up to half the update rate, the estimate is 0.09 LSB rms at the high range and 0.11 LSB rms at the low range.
 

@@ -36,6 +36,19 @@ The linearity and model benches now sweep whole codes, with a gate drive that ma
 
 On the core with its supply mesh (commit 31da51e) the ramp took 1,067 to 1,197 s a run at tt_1v20_27c, low range, two runs at a time, against 605 s in the table above (Static linearity against the ramp).
 
+## The ramp on this machine
+
+The slower ramps come from the machine, not from the design. The decks that `signoff sim signoff/odisyn.toml ramp --corner tt_1v20_27c --at range_high=1 --samples 0` wrote, once from a copy of commit 1e54a2b (the design as it stood when the table above was measured) and once at commit 1601593 (supply mesh, spread switching order, two latch sizes), ran side by side with `ngspice -b` and the kit's `.spiceinit`, with at most three short runs sharing the machine at times:
+
+| Design | Transient iterations | Transient analysis | CPU of the run |
+|---|---|---|---|
+| commit 1e54a2b | 60,336 | 1,147 s | 1,157 s |
+| commit 1601593 | 65,127 | 1,184 s | 1,193 s |
+
+The same design that took 605 s in the whole run above takes 1,157 s here, so this machine runs the kit's PSP model at about half the speed of the one that set the table. The design of today costs 3% more a ramp. Its 8% more iterations come from the large latch: the first 400 ns of the ramp took 4,350 iterations with odisyn_latch on every cell and 4,693 with odisyn_latch_large on cells 3 to 18, on either the new or the old extraction of the core (4,689), three runs at a time. The supply mesh leaves the C-only extraction with the same 835 devices and 678 capacitors (684 before), and the extraction itself leaves the run's cost unchanged.
+
+The `minutes` of the ramp (65) and power (70) benches are three times the 1,210 s and 1,347 s that `signoff sim` took for one run of each at tt_1v20_27c, high range, at commit 719e37a, with up to six runs sharing the machine.
+
 ## Solver and truncation tolerance of the ramp and power benches
 
 Nearly all of the time of these two benches goes into evaluating the kit's PSP model. A `rusage all` added to a copy of the power deck on the schematic core (commit b2ceccb) gave 193 s of transient analysis, of which 173 s were spent loading the matrix, 10.5 s factoring it and 3.8 s solving it with ngspice's default Sparse 1.3. The time therefore falls only with fewer Newton iterations, and a cheaper solver saves a few percent at most. The pieces below were plain `ngspice -b` runs of copies of the decks that signoff wrote, with the stop time cut.
