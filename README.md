@@ -53,7 +53,7 @@ The full characterisation is in the datasheet, `doc/datasheet.md`. The figures b
 | glitch_down (the project's own row), 128 to 127 | 2 LSB ns | 0.075 and 0.012 LSB ns | tt_1v20_27c, ss_1v14_0c | extracted core |
 | core_area (reported, not binding) | none | 16,988 um2 (153.9 um by 110.4 um) | | drawn core |
 
-range_change is printed as 1.0e-6 LSB, which is below the simulator's resolution (a relative tolerance of 1e-4 on the full scale, 0.025 LSB), so the figure is a bound of 0.025 LSB. Settling is counted from the CLK falling edge that moves the switches. From the rising edge that samples the code, the output is within 0.5 LSB after 19.53 ns, half a cycle later.
+range_change is printed as 1.0e-6 LSB, which is below the simulator's resolution (a relative tolerance of 1e-4 on the full scale, 0.025 LSB), so the figure is a bound of 0.025 LSB. Settling is counted from the CLK falling edge that moves the switches. From the rising edge that samples the code, the output is within 0.5 LSB after 19.03 ns, half a cycle later.
 
 The supply rows are judged on the schematic core with every unit source and switch drain on the resistor network of its drawn wiring, because the C-only extraction holds no wiring resistance (`doc/notes/supply-network.md`). The drops alone cause 0.0007 LSB of INL and 0.0007 LSB of DNL at the high range, beside the 0.083 to 0.139 LSB of DNL and 0.101 to 0.258 LSB of INL that mismatch causes in the extracted core, and lower the full scale by 0.10%. The first drawing, fed through one 0.3 um Metal2 line, lost 3.8% of full scale and 0.31 LSB of INL to its drops.
 

@@ -56,7 +56,7 @@ CODE is sampled on the rising edge of CLK. The decoded lines reach the retiming 
 | switch gate delay after CLK falling, 19 cells | ss_1v14_0c | 229 | | 274 | ps | latch bench, schematic latches |
 | spread of the switch gate delays over the 19 cells | ss_1v14_0c (budget 50 ps) | | 45 | | ps | latch bench, schematic latches |
 | output start after the sampling edge | ss_1v14_0c, high range | | 10.51 | | ns | settle bench, extracted core |
-| output within 0.5 LSB after the sampling edge (latency), full-scale step | ss_1v14_0c, high range | | | 19.53 | ns | settle bench, extracted core |
+| output within 0.5 LSB after the sampling edge (latency), full-scale step | ss_1v14_0c, high range | | | 19.03 | ns | settle bench, extracted core |
 
 The flow figures come from `flow/run.py` (the `flow` bench of the whole sign-off run), which times the routed block in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell views, which enclose the operating conditions. CODE is constrained to arrive between 0.5 ns and 4.0 ns after CLK rises, and both setup and hold hold with at least 0.32 ns to spare. The latency figures add the half cycle from the sampling edge to the falling edge (10 ns at 50 MHz) to the delay and the settling time that the settle bench measures from the falling edge. The settling row of the specification (15 ns) counts from that falling edge. The latch figures come from `signoff sim signoff/odisyn.toml latch --corner CORNER` at each corner at commit 95e1f4b.
 
