@@ -100,14 +100,14 @@ XLN_2 swn_2 VDDX switch_source switch_drain switch_4
 XCLK_3 clk_in clk_3 VDDX driver
 XD_3 d_in_3 d_3 VDDX driver
 XRST_3 rst_in rst_n_3 VDDX driver
-XDUT_3 d_3 clk_3 rst_n_3 swp_3 swn_3 VDD_3 0 odisyn_latch_large
+XDUT_3 d_3 clk_3 rst_n_3 swp_3 swn_3 VDD_3 0 odisyn_latch
 XLP_3 swp_3 VDDX switch_source switch_drain switch_8
 XLN_3 swn_3 VDDX switch_source switch_drain switch_8
 
 XCLK_UNARY clk_in clk_unary VDDX driver
 XD_UNARY d_in_unary d_unary VDDX driver
 XRST_UNARY rst_in rst_n_unary VDDX driver
-XDUT_UNARY d_unary clk_unary rst_n_unary swp_unary swn_unary VDD_UNARY 0 odisyn_latch_large
+XDUT_UNARY d_unary clk_unary rst_n_unary swp_unary swn_unary VDD_UNARY 0 odisyn_latch
 XLP_UNARY swp_unary VDDX switch_source switch_drain switch_16
 XLN_UNARY swn_unary VDDX switch_source switch_drain switch_16
 
@@ -126,16 +126,23 @@ tran 3p 74n 0 50p
 meas tran supply find v(vdd_0) at=1n
 let half = supply/2
 
-let earliest = 1e6
-let latest = 0
 let delay_fall_ps = 0
 let delay_rise_ps = 0
-let skew_ps = 0
 let cross_v = 0
 let hold_low_mv = 0
 let hold_high_mv = 0
 let reset_ns = 0
 let power_uw = 0
+let overlap_min_ps = 1e6
+let overlap_max_ps = 0
+let earliest_swp_fall = 1e6
+let latest_swp_fall = 0
+let earliest_swn_rise = 1e6
+let latest_swn_rise = 0
+let earliest_swn_fall = 1e6
+let latest_swn_fall = 0
+let earliest_swp_rise = 1e6
+let latest_swp_rise = 0
 foreach cell $cells
   * clk falls at 20 ns with d high and at 40 ns with d low
   meas tran t_open_high when v(clk_$cell)=half fall=1
@@ -148,17 +155,28 @@ foreach cell $cells
   let swn_rise_ps_$cell = (t_swn_rise - t_open_high)*1e12
   let swn_fall_ps_$cell = (t_swn_fall - t_open_low)*1e12
   let swp_rise_ps_$cell = (t_swp_rise - t_open_low)*1e12
-  let fall_later = swp_fall_ps_$cell + (swn_fall_ps_$cell - swp_fall_ps_$cell)*(swn_fall_ps_$cell gt swp_fall_ps_$cell)
-  let rise_later = swp_rise_ps_$cell + (swn_rise_ps_$cell - swp_rise_ps_$cell)*(swn_rise_ps_$cell gt swp_rise_ps_$cell)
-  let fall_first = swp_fall_ps_$cell + swn_fall_ps_$cell - fall_later
-  let rise_first = swp_rise_ps_$cell + swn_rise_ps_$cell - rise_later
-  let first = fall_first + (rise_first - fall_first)*(rise_first lt fall_first)
-  let last = fall_later + (rise_later - fall_later)*(rise_later gt fall_later)
-  let earliest = earliest + (first - earliest)*(first lt earliest)
-  let latest = latest + (last - latest)*(last gt latest)
-  let delay_fall_ps = delay_fall_ps + (fall_later - delay_fall_ps)*(fall_later gt delay_fall_ps)
-  let delay_rise_ps = delay_rise_ps + (rise_later - delay_rise_ps)*(rise_later gt delay_rise_ps)
-  let skew_ps = skew_ps + (last - first - skew_ps)*((last - first) gt skew_ps)
+
+  * each edge apart over the cells
+  let earliest_swp_fall = earliest_swp_fall + (swp_fall_ps_$cell - earliest_swp_fall)*(swp_fall_ps_$cell lt earliest_swp_fall)
+  let latest_swp_fall = latest_swp_fall + (swp_fall_ps_$cell - latest_swp_fall)*(swp_fall_ps_$cell gt latest_swp_fall)
+  let earliest_swn_rise = earliest_swn_rise + (swn_rise_ps_$cell - earliest_swn_rise)*(swn_rise_ps_$cell lt earliest_swn_rise)
+  let latest_swn_rise = latest_swn_rise + (swn_rise_ps_$cell - latest_swn_rise)*(swn_rise_ps_$cell gt latest_swn_rise)
+  let earliest_swn_fall = earliest_swn_fall + (swn_fall_ps_$cell - earliest_swn_fall)*(swn_fall_ps_$cell lt earliest_swn_fall)
+  let latest_swn_fall = latest_swn_fall + (swn_fall_ps_$cell - latest_swn_fall)*(swn_fall_ps_$cell gt latest_swn_fall)
+  let earliest_swp_rise = earliest_swp_rise + (swp_rise_ps_$cell - earliest_swp_rise)*(swp_rise_ps_$cell lt earliest_swp_rise)
+  let latest_swp_rise = latest_swp_rise + (swp_rise_ps_$cell - latest_swp_rise)*(swp_rise_ps_$cell gt latest_swp_rise)
+  let delay_fall_ps = delay_fall_ps + (swp_fall_ps_$cell - delay_fall_ps)*(swp_fall_ps_$cell gt delay_fall_ps)
+  let delay_fall_ps = delay_fall_ps + (swn_fall_ps_$cell - delay_fall_ps)*(swn_fall_ps_$cell gt delay_fall_ps)
+  let delay_rise_ps = delay_rise_ps + (swp_rise_ps_$cell - delay_rise_ps)*(swp_rise_ps_$cell gt delay_rise_ps)
+  let delay_rise_ps = delay_rise_ps + (swn_rise_ps_$cell - delay_rise_ps)*(swn_rise_ps_$cell gt delay_rise_ps)
+
+  * designed overlap, one gate falling to the other rising, for d rising and d falling
+  let overlap_up_ps_$cell = swn_rise_ps_$cell - swp_fall_ps_$cell
+  let overlap_down_ps_$cell = swp_rise_ps_$cell - swn_fall_ps_$cell
+  let overlap_min_ps = overlap_min_ps + (overlap_up_ps_$cell - overlap_min_ps)*(overlap_up_ps_$cell lt overlap_min_ps)
+  let overlap_max_ps = overlap_max_ps + (overlap_up_ps_$cell - overlap_max_ps)*(overlap_up_ps_$cell gt overlap_max_ps)
+  let overlap_min_ps = overlap_min_ps + (overlap_down_ps_$cell - overlap_min_ps)*(overlap_down_ps_$cell lt overlap_min_ps)
+  let overlap_max_ps = overlap_max_ps + (overlap_down_ps_$cell - overlap_max_ps)*(overlap_down_ps_$cell gt overlap_max_ps)
 
   * gates cross where swp equals swn
   let gap = v(swp_$cell) - v(swn_$cell)
@@ -190,18 +208,27 @@ foreach cell $cells
   let power_uw = power_uw + (power_uw_$cell - power_uw)*(power_uw_$cell gt power_uw)
 end
 
-let spread_ps = latest - earliest
+let skew_swp_fall_ps = latest_swp_fall - earliest_swp_fall
+let skew_swn_rise_ps = latest_swn_rise - earliest_swn_rise
+let skew_swn_fall_ps = latest_swn_fall - earliest_swn_fall
+let skew_swp_rise_ps = latest_swp_rise - earliest_swp_rise
+let skew_ps = skew_swp_fall_ps
+let skew_ps = skew_ps + (skew_swn_rise_ps - skew_ps)*(skew_swn_rise_ps gt skew_ps)
+let skew_ps = skew_ps + (skew_swn_fall_ps - skew_ps)*(skew_swn_fall_ps gt skew_ps)
+let skew_ps = skew_ps + (skew_swp_rise_ps - skew_ps)*(skew_swp_rise_ps gt skew_ps)
 let power_total_uw = power_uw_0 + power_uw_1 + power_uw_2 + power_uw_3 + 15*power_uw_unary
-print swp_fall_ps_0 swn_rise_ps_0 swn_fall_ps_0 swp_rise_ps_0 swp_fall_ps_1 swn_rise_ps_1 swn_fall_ps_1 swp_rise_ps_1
-print swp_fall_ps_2 swn_rise_ps_2 swn_fall_ps_2 swp_rise_ps_2 swp_fall_ps_3 swn_rise_ps_3 swn_fall_ps_3 swp_rise_ps_3
-print swp_fall_ps_unary swn_rise_ps_unary swn_fall_ps_unary swp_rise_ps_unary
+print swp_fall_ps_0 swn_rise_ps_0 swn_fall_ps_0 swp_rise_ps_0 overlap_up_ps_0 overlap_down_ps_0
+print swp_fall_ps_1 swn_rise_ps_1 swn_fall_ps_1 swp_rise_ps_1 overlap_up_ps_1 overlap_down_ps_1
+print swp_fall_ps_2 swn_rise_ps_2 swn_fall_ps_2 swp_rise_ps_2 overlap_up_ps_2 overlap_down_ps_2
+print swp_fall_ps_3 swn_rise_ps_3 swn_fall_ps_3 swp_rise_ps_3 overlap_up_ps_3 overlap_down_ps_3
+print swp_fall_ps_unary swn_rise_ps_unary swn_fall_ps_unary swp_rise_ps_unary overlap_up_ps_unary overlap_down_ps_unary
+print skew_swp_fall_ps skew_swn_rise_ps skew_swn_fall_ps skew_swp_rise_ps skew_ps overlap_min_ps overlap_max_ps
 print cross_v_0 cross_v_1 cross_v_2 cross_v_3 cross_v_unary reset_ns_0 reset_ns_1 reset_ns_2 reset_ns_3 reset_ns_unary
 print power_uw_0 power_uw_1 power_uw_2 power_uw_3 power_uw_unary power_total_uw
-print spread_ps delay_fall_ps delay_rise_ps skew_ps cross_v hold_low_mv hold_high_mv reset_ns power_uw
+print delay_fall_ps delay_rise_ps cross_v hold_low_mv hold_high_mv reset_ns power_uw
 
-* close search on cells 0 and 1 (small latch) and 3 and unary (large latch), d rising into the
-* first of each pair and falling into the second; its state lives in the const plot, because every
-* tran makes a new plot
+* close search on cells 0, 1, 3 and a unary cell, d rising into cells 0 and 3 and falling into the
+* others; its state lives in the const plot, because every tran makes a new plot
 set half_v = $&half
 setplot const
 let low = unitvec(4)*(-100e-12)
@@ -265,12 +292,12 @@ while step lt 10
   end
   let step = step + 1
 end
-let close_rise_ps = close[0]
-let close_fall_ps = close[1]
-let close_large_rise_ps = close[2]
-let close_large_fall_ps = close[3]
+let close_ps_0 = close[0]
+let close_ps_1 = close[1]
+let close_ps_3 = close[2]
+let close_ps_unary = close[3]
 let close_ps = vecmax(close)
-print close_rise_ps close_fall_ps close_large_rise_ps close_large_fall_ps close_ps
+print close_ps_0 close_ps_1 close_ps_3 close_ps_unary close_ps
 .endc
 
 .end

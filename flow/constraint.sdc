@@ -9,9 +9,9 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# drive, and one large latch input with its wiring on each D line
+# drive, and one latch input with its wiring on each D line
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-set_load 0.025 [all_outputs]
+set_load 0.010 [all_outputs]
 
 # code and reset from registers of the same clock
 set input_max 4.0

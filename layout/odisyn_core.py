@@ -55,6 +55,9 @@ CUT_SIZE = {VIA1: (0.19, 0.22), VIA2: (0.19, 0.22), VIA3: (0.19, 0.22), VIA4: (0
 EXTRACTION = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
 # the kit's high-resistance set at every corner, so that every drop is a bound
 RESISTANCE_SET = "(hrhc)"
+# sheet resistance temperature coefficients of the metals, 1/K (SG13G2 Process Specification, section 2.13);
+# the specification gives none for the cuts, which keep their resistance at every temperature
+METAL_TC = {METAL1: 3.4e-3, METAL2: 3.5e-3, METAL3: 3.5e-3, METAL4: 3.5e-3, METAL5: 3.5e-3, TOPMETAL1: 3.7e-3}
 
 # unit tile: device at the tile origin, its tie below, its gate rail above
 UNIT = {"w": "2.5u", "l": "4.5u", "ng": "1"}
@@ -465,6 +468,17 @@ def draw(place):
     return drawing
 
 
+def metal_tc(first, second):
+    """Temperature coefficient of a recorded resistor: its metal's where both ends lie on one metal, else none."""
+    layers = {name: layer for layer, name in NAMES.items()}
+    words = [node.split("_")[1] if node.count("_") >= 3 else None for node in (first, second)]
+    if words[1] is None and first.startswith("VDD") and second.startswith("VS"):
+        words[1] = words[0]
+    if words[0] == words[1] and words[0] in layers and layers[words[0]] in METAL_TC:
+        return METAL_TC[layers[words[0]]]
+    return 0.0
+
+
 def supply_netlist(drawing):
     """odisyn_core_supply, the core's schematic on its drawn VDD and output wiring as resistors, and
     odisyn_core_ideal, the same schematic with no wiring."""
@@ -472,10 +486,13 @@ def supply_netlist(drawing):
     drains = [f"D{side}{cell}" for side in "PN" for cell in range(len(CELLS))]
     spare = f"XSPARE VDD VBP VDD VDD sg13_lv_pmos {NETLIST.UNIT}"
     out = ["* odisyn_core on its drawn supply and output wiring, written by layout/odisyn_core.py from the shapes",
-           f"* that it draws, with the sheet and cut resistances of the kit's extraction rules, set {RESISTANCE_SET}",
+           f"* that it draws, with the sheet and cut resistances of the kit's extraction rules, set {RESISTANCE_SET},",
+           "* and the metals' temperature coefficients about the simulator's nominal temperature",
            "", f".subckt odisyn_core_supply {' '.join(NETLIST.PORTS)}"]
     for index, (first, second, ohms) in enumerate(drawing.resistors):
-        out.append(f"R{index} {names.get(first, first)} {names.get(second, second)} {ohms:.6g}")
+        tc = metal_tc(first, second)
+        out.append(f"R{index} {names.get(first, first)} {names.get(second, second)} {ohms:.6g}"
+                   + (f" tc1={tc:g}" if tc else ""))
     out.append("* cell currents out of the switch drains")
     out += [f"V{drain} {drain} W{drain} 0" for drain in drains]
     out += NETLIST.devices(split=True) + [spare, ".ends odisyn_core_supply", ""]

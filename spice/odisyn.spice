@@ -8,22 +8,22 @@ XCORE IOUTP IOUTN VBP VBC SWP0 SWP1 SWP2 SWP3 SWP4 SWP5 SWP6 SWP7 SWP8 SWP9 SWP1
 XL0 D0 CLK RST_N SWP0 SWN0 VDD VSS odisyn_latch
 XL1 D1 CLK RST_N SWP1 SWN1 VDD VSS odisyn_latch
 XL2 D2 CLK RST_N SWP2 SWN2 VDD VSS odisyn_latch
-XL3 D3 CLK RST_N SWP3 SWN3 VDD VSS odisyn_latch_large
-XL4 D4 CLK RST_N SWP4 SWN4 VDD VSS odisyn_latch_large
-XL5 D5 CLK RST_N SWP5 SWN5 VDD VSS odisyn_latch_large
-XL6 D6 CLK RST_N SWP6 SWN6 VDD VSS odisyn_latch_large
-XL7 D7 CLK RST_N SWP7 SWN7 VDD VSS odisyn_latch_large
-XL8 D8 CLK RST_N SWP8 SWN8 VDD VSS odisyn_latch_large
-XL9 D9 CLK RST_N SWP9 SWN9 VDD VSS odisyn_latch_large
-XL10 D10 CLK RST_N SWP10 SWN10 VDD VSS odisyn_latch_large
-XL11 D11 CLK RST_N SWP11 SWN11 VDD VSS odisyn_latch_large
-XL12 D12 CLK RST_N SWP12 SWN12 VDD VSS odisyn_latch_large
-XL13 D13 CLK RST_N SWP13 SWN13 VDD VSS odisyn_latch_large
-XL14 D14 CLK RST_N SWP14 SWN14 VDD VSS odisyn_latch_large
-XL15 D15 CLK RST_N SWP15 SWN15 VDD VSS odisyn_latch_large
-XL16 D16 CLK RST_N SWP16 SWN16 VDD VSS odisyn_latch_large
-XL17 D17 CLK RST_N SWP17 SWN17 VDD VSS odisyn_latch_large
-XL18 D18 CLK RST_N SWP18 SWN18 VDD VSS odisyn_latch_large
+XL3 D3 CLK RST_N SWP3 SWN3 VDD VSS odisyn_latch
+XL4 D4 CLK RST_N SWP4 SWN4 VDD VSS odisyn_latch
+XL5 D5 CLK RST_N SWP5 SWN5 VDD VSS odisyn_latch
+XL6 D6 CLK RST_N SWP6 SWN6 VDD VSS odisyn_latch
+XL7 D7 CLK RST_N SWP7 SWN7 VDD VSS odisyn_latch
+XL8 D8 CLK RST_N SWP8 SWN8 VDD VSS odisyn_latch
+XL9 D9 CLK RST_N SWP9 SWN9 VDD VSS odisyn_latch
+XL10 D10 CLK RST_N SWP10 SWN10 VDD VSS odisyn_latch
+XL11 D11 CLK RST_N SWP11 SWN11 VDD VSS odisyn_latch
+XL12 D12 CLK RST_N SWP12 SWN12 VDD VSS odisyn_latch
+XL13 D13 CLK RST_N SWP13 SWN13 VDD VSS odisyn_latch
+XL14 D14 CLK RST_N SWP14 SWN14 VDD VSS odisyn_latch
+XL15 D15 CLK RST_N SWP15 SWN15 VDD VSS odisyn_latch
+XL16 D16 CLK RST_N SWP16 SWN16 VDD VSS odisyn_latch
+XL17 D17 CLK RST_N SWP17 SWN17 VDD VSS odisyn_latch
+XL18 D18 CLK RST_N SWP18 SWN18 VDD VSS odisyn_latch
 
 * estimated wiring, latch outputs to the array
 CWP0 SWP0 VSS 4f

@@ -41,47 +41,3 @@ XPSN SWN n VDD VDD sg13_lv_pmos w=2.2u l=0.13u ng=1 ; weaker pull-up keeps the c
 XNSN SWN n VSS VSS sg13_lv_nmos w=2.8u l=0.13u ng=1 ; strong pull-down turns its switch on first
 
 .ends
-
-* the same latch for the switches of 8 and 16 LSB, whose gates take four times the capacitance of the
-* smallest. Its paths are widened so that its gates keep the edges and the overlap of the latch above.
-.subckt odisyn_latch_large D CLK RST_N SWP SWN VDD VSS
-
-* hold while CLK and RST_N are high
-XPE1 open CLK VDD VDD sg13_lv_pmos w=1.25u l=0.13u ng=1
-XPE2 open RST_N VDD VDD sg13_lv_pmos w=1.25u l=0.13u ng=1
-XNE1 open CLK ne VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XNE2 ne RST_N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XPH hold open VDD VDD sg13_lv_pmos w=3.6u l=0.13u ng=2
-XNH hold open VSS VSS sg13_lv_nmos w=2.1u l=0.13u ng=1
-XPT en hold VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-XNT en hold VSS VSS sg13_lv_nmos w=2.7u l=0.13u ng=1
-
-* data complement
-XPD db D VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XND db D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* data into p and n
-XPP1 pu db VDD VDD sg13_lv_pmos w=8.4u l=0.13u ng=3
-XPP2 p hold pu VDD sg13_lv_pmos w=8.4u l=0.13u ng=3
-XNP1 p en pd VSS sg13_lv_nmos w=5.6u l=0.13u ng=2
-XNP2 pd db VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=2
-XPN1 nu D VDD VDD sg13_lv_pmos w=8.4u l=0.13u ng=3
-XPN2 n hold nu VDD sg13_lv_pmos w=8.4u l=0.13u ng=3
-XNN1 n en nd VSS sg13_lv_nmos w=5.6u l=0.13u ng=2
-XNN2 nd D VSS VSS sg13_lv_nmos w=5.6u l=0.13u ng=2
-
-* keeper
-XPK1 ku en VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPK2 p n ku VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XPK3 n p ku VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
-XNK1 kd hold VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XNK2 p n kd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XNK3 n p kd VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-
-* switch gate drivers
-XPSP SWP p VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XNSP SWP p VSS VSS sg13_lv_nmos w=8.4u l=0.13u ng=3
-XPSN SWN n VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
-XNSN SWN n VSS VSS sg13_lv_nmos w=8.4u l=0.13u ng=3
-
-.ends
