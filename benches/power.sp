@@ -9,7 +9,7 @@ odisyn supply power, codes 0 and 255 alternating at 50 MS/s
 .include $ROOT/benches/environment.inc
 .include $ROOT/benches/clock_reset.inc
 
-* 0 and 255 in turn from 60 ns
+* 0 and 255 in turn from 60 ns, averaged over four periods from 140 ns
 VCODE CODEALL 0 PULSE(0 {vdd} 60n 100p 100p 19.9n 40n)
 RC0 CODEALL CODE0 1k
 RC1 CODEALL CODE1 1k
@@ -29,12 +29,14 @@ XDUT IOUTP IOUTN IREF RANGE CLK RST_N D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 
 .option method=gear reltol=1e-3 klu trtol=14
 .control
 save i(vdd) v(vdd) i(vddlogic) i(vmp) i(vmn)
-tran 50p 2500n 0 1n
+
+* four periods of the pattern read the same power as fifty within 0.0003 mW (doc/notes/bench-cpu.md)
+tran 50p 300n 0 1n
 let supply_current = i(vdd) + i(vddlogic)
-meas tran supply_avg avg supply_current from=500n to=2500n
-meas tran logic_avg avg i(vddlogic) from=500n to=2500n
+meas tran supply_avg avg supply_current from=140n to=300n
+meas tran logic_avg avg i(vddlogic) from=140n to=300n
 let array_current = i(vmp) + i(vmn)
-meas tran array_avg avg array_current from=500n to=2500n
+meas tran array_avg avg array_current from=140n to=300n
 let power = -supply_avg * v(vdd)[0] * 1e3
 let logic = -logic_avg * v(vdd)[0] * 1e3
 let array = array_avg * v(vdd)[0] * 1e3

@@ -90,3 +90,7 @@ In every ramp pair, I+ minus I- at each code, in both ramp_end.txt and ramp_midd
 | tmax of 5 ns in place of 1 ns | 4% fewer iterations on the power piece, 7% on the ramp piece | moved the ramp's end readings by up to 3.5 nA, 2 nA on average |
 | trapezoidal integration | 19% less time on the ramp piece of the schematic core, power 0.16% lower, and 7% more time than gear with trtol 14 on a ramp piece of the extracted core | no gain once trtol is 14 |
 | reltol 2e-3 | the same time points as trtol 14 | loosens Newton's tolerance as well |
+
+## Power averaging window
+
+The power bench averaged the supply current over 2 us, fifty periods of its 40 ns pattern of codes 0 and 255, after 500 ns. One run of a copy of the deck that also printed the average over 2, 4 and 8 periods from 100, 140, 300, 500, 1,000 and 2,000 ns (`signoff sim` of the power bench at tt_1v20_27c, high range, commit 8a80027, one latch size) read 0.79038 mW over the 2 us and 0.79016 to 0.79080 mW over every shorter window, 0.79029 mW over four periods from 140 ns. The bench now runs to 300 ns and averages over those four periods, a ninth of the transient.
