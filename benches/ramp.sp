@@ -28,6 +28,9 @@ RC7 CODEIN7 CODE7 1k
 set xtrtol=14
 save i(vmp) i(vmn)
 tran 50p 5190n 0 1n
+
+* the machine's speed aside, the cost of a ramp is its iteration count
+rusage traniter
 linearize i(vmp) i(vmn)
 let ip = i(vmp)
 let in = i(vmn)
