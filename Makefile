@@ -6,7 +6,7 @@ RAMP_RUNS := build/signoff/odisyn.sim.ramp/spec/ramp
 PACKAGES := build/packages.stamp
 FLOW_DIR := build/flow
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-DRAWN_BLOCKS := odisyn_core
+DRAWN_BLOCKS := odisyn_core odisyn_latch
 
 .PHONY: all build generated check-generated flow test ramp plot datasheet-plots sizing headroom resetlatch mismatch crossings layout antenna gradient clean
 
@@ -56,6 +56,7 @@ datasheet-plots: $(PACKAGES)
 
 layout: $(PACKAGES)
 	python3 layout/odisyn_core.py --png doc/odisyn_core_layout.png
+	python3 layout/odisyn_latch.py --png doc/odisyn_latch_layout.png
 
 # the kit's antenna deck on the GDS of every drawn block in build/layout
 antenna: $(PACKAGES)

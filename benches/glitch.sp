@@ -24,7 +24,8 @@ RC7 CODEHIGH CODE7 1k
 set xtrtol=7
 save i(vmp) i(vmn) v(clk)
 
-* a 0.2 ns step limit keeps the tails of the 2 LSB steps within 0.005 LSB ns of a run at 0.1 ns;
+* a 0.2 ns step limit keeps the tails of the 2 LSB steps within 0.015 LSB ns of a run at 0.1 ns at
+* either range;
 * the time points are written as they are, since tools/glitch.py integrates the residual on them
 tran 10p 130n 0 0.2n
 let difference = i(vmp) - i(vmn)

@@ -21,7 +21,8 @@ sys.path.insert(0, str(ROOT / "sizing"))
 
 from linearity import endpoint_fit  # noqa: E402
 from montecarlo import cell_on  # noqa: E402
-from placement import CELLS, NETLIST, SIDE, placement, row_by_row  # noqa: E402
+from placement import (CELLS, GRADIENT, GRID, NETLIST, SIDE, bow, linear, placement, row_by_row,  # noqa: E402
+                       saddle, search_shapes)
 from unit import HIGH, load  # noqa: E402
 
 # the layout script under a name of its own, since the netlist generator is also odisyn_core
@@ -29,13 +30,13 @@ _spec = importlib.util.spec_from_file_location("core_layout", ROOT / "layout" / 
 LAYOUT = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(LAYOUT)
 
-# change of unit current over each shape's reach
-GRADIENT = 0.01
 ANGLES = 72
+# rotated shapes that the search never saw, in degrees from the x axis
+BOW_ANGLES = (30, 45, 60)
+SADDLE_ANGLES = (15, 30)
 CORNER = "tt_1v20_27c"
 TABLES = ROOT / "sizing" / "tables"
 STEERING = np.array([cell_on(code) for code in range(256)])
-GRID = [(column, row) for column in range(SIDE) for row in range(SIDE)]
 
 
 class GradientError(ValueError):
@@ -43,35 +44,6 @@ class GradientError(ValueError):
 
 
 # shapes
-
-def offsets():
-    middle = (SIDE - 1) / 2
-    return {(column, row): ((column - middle) * LAYOUT.UNIT_PITCH_X, (row - middle) * LAYOUT.UNIT_PITCH_Y)
-            for column, row in GRID}
-
-
-def linear(angle):
-    along = {key: x * math.cos(angle) + y * math.sin(angle) for key, (x, y) in offsets().items()}
-    reach = max(abs(value) for value in along.values())
-    return {key: GRADIENT / 2 * value / reach for key, value in along.items()}
-
-
-def bowl():
-    square = {key: x * x + y * y for key, (x, y) in offsets().items()}
-    reach = max(square.values())
-    return {key: GRADIENT * value / reach for key, value in square.items()}
-
-
-def bow(axis):
-    square = {key: offset[axis] ** 2 for key, offset in offsets().items()}
-    reach = max(square.values())
-    return {key: GRADIENT * value / reach for key, value in square.items()}
-
-
-def saddle():
-    along_x, along_y = bow(0), bow(1)
-    return {key: along_x[key] - along_y[key] for key in GRID}
-
 
 def unit_gm_id():
     """gm/ID of the unit at the high range, from the sizing tables."""
@@ -107,20 +79,10 @@ def scaled(profile):
     return {key: GRADIENT * value / spread for key, value in profile.items()}
 
 
-def shapes():
-    """The geometric shapes, each scaled to 1 %."""
-    return [
-        ("linear along x", linear(0.0)),
-        ("linear along y", linear(math.pi / 2)),
-        ("bowl", bowl()),
-        ("bow along x", bow(0)),
-        ("bow along y", bow(1)),
-        ("saddle", saddle()),
-    ]
-
-
-def search_profiles():
-    return [profile for _, profile in shapes()]
+def rotated():
+    """Bows and saddles at angles that the search never saw, each of 1 %."""
+    return [(f"bow at {angle} degrees", bow(math.radians(angle))) for angle in BOW_ANGLES] + \
+        [(f"saddle at {angle} degrees", saddle(math.radians(angle))) for angle in SADDLE_ANGLES]
 
 
 # INL and DNL
@@ -147,18 +109,25 @@ def worst(figures):
     return max(inl for inl, _ in figures), max(dnl for _, dnl in figures)
 
 
+def worst_direction(place, shape):
+    return worst(inl_dnl(place, shape(2 * math.pi * step / ANGLES)) for step in range(ANGLES))
+
+
 def table(placements, drops):
-    """(INL, DNL) of every shape for each placement, the worst direction third and the supply drop last.
+    """(shape, searched, (INL, DNL)) of every shape for each placement, the searched shapes first
+    and the supply drop last.
 
     drops holds the unit drops of each placement's own drawing, by the placement's name.
     """
     gm_id = unit_gm_id()
     rows = []
     for name, place in placements:
-        profiles = shapes() + [("supply drop", scaled(supply(drops[name], gm_id, place)))]
-        figures = [(shape, inl_dnl(place, profile)) for shape, profile in profiles]
-        slope = worst(inl_dnl(place, linear(2 * math.pi * step / ANGLES)) for step in range(ANGLES))
-        figures.insert(2, ("linear, worst direction", slope))
+        figures = [(shape, True, inl_dnl(place, profile)) for shape, profile in search_shapes()]
+        figures.append(("linear, worst direction", False, worst_direction(place, linear)))
+        figures += [(shape, False, inl_dnl(place, profile)) for shape, profile in rotated()]
+        figures.append(("bow, worst direction", False, worst_direction(place, bow)))
+        figures.append(("saddle, worst direction", False, worst_direction(place, saddle)))
+        figures.append(("supply drop", False, inl_dnl(place, scaled(supply(drops[name], gm_id, place)))))
         rows.append((name, figures))
     return rows
 
@@ -199,15 +168,16 @@ def main(argv=None):
     except GradientError as error:
         print(f"gradient: {error}", file=sys.stderr)
         return 1
-    print("| shape | placement | INL | DNL |")
-    print("|---|---|---|---|")
+    print("| shape | searched | placement | INL | DNL |")
+    print("|---|---|---|---|---|")
     for index in range(len(rows[0][1])):
         for name, figures in rows:
-            shape, (inl, dnl) = figures[index]
-            print(f"| {shape} | {name} | {inl:.4f} LSB | {dnl:.4f} LSB |")
-    for name, figures in rows:
-        inl, dnl = worst(pair for _, pair in figures)
-        print(f"| worst | {name} | {inl:.4f} LSB | {dnl:.4f} LSB |")
+            shape, searched, (inl, dnl) = figures[index]
+            print(f"| {shape} | {'yes' if searched else 'no'} | {name} | {inl:.4f} LSB | {dnl:.4f} LSB |")
+    for shape, searched in (("worst of the searched shapes", True), ("worst of all shapes", False)):
+        for name, figures in rows:
+            inl, dnl = worst(pair for _, seen, pair in figures if seen or not searched)
+            print(f"| {shape} | {'yes' if searched else ''} | {name} | {inl:.4f} LSB | {dnl:.4f} LSB |")
 
     name, place = drawn
     change = supply(drops[name], unit_gm_id(), place)

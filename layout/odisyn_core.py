@@ -15,7 +15,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from placement import SIDE, placement  # noqa: E402
+from placement import SIDE, UNIT_PITCH_X, UNIT_PITCH_Y, placement  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
@@ -63,8 +63,6 @@ METAL_TC = {METAL1: 3.4e-3, METAL2: 3.5e-3, METAL3: 3.5e-3, METAL4: 3.5e-3, META
 UNIT = {"w": "2.5u", "l": "4.5u", "ng": "1"}
 UNIT_W = 2.5
 UNIT_ACTIVE = 5.18
-UNIT_PITCH_X = 6.0
-UNIT_PITCH_Y = 5.2
 UNIT_GATE_X = 2.59
 UNIT_DRAIN_X = 5.03
 UNIT_SOURCE_X = 0.15

@@ -20,6 +20,14 @@ SIDE = 16
 HALF = SIDE // 2
 LAST = SIDE - 1
 ROW_CELLS = 6
+GRID = [(column, row) for column in range(SIDE) for row in range(SIDE)]
+
+# drawn unit pitch, um
+UNIT_PITCH_X = 6.0
+UNIT_PITCH_Y = 5.2
+
+# change of unit current over each gradient shape's reach
+GRADIENT = 0.01
 
 # centre four
 CENTRE = {(HALF - 1, HALF - 1): 0, (HALF, HALF): "spare", (HALF, HALF - 1): 3, (HALF - 1, HALF): 3}
@@ -40,6 +48,63 @@ CROWDING = 10000.0
 # levels closer than this count as equal, so that rounding cannot steer the search
 TOLERANCE = 1e-12
 
+
+# gradient shapes
+
+def offsets():
+    middle = (SIDE - 1) / 2
+    return {(column, row): ((column - middle) * UNIT_PITCH_X, (row - middle) * UNIT_PITCH_Y) for column, row in GRID}
+
+
+def along(angle):
+    return {key: x * math.cos(angle) + y * math.sin(angle) for key, (x, y) in offsets().items()}
+
+
+def linear(angle):
+    distance = along(angle)
+    reach = max(abs(value) for value in distance.values())
+    return {key: GRADIENT / 2 * value / reach for key, value in distance.items()}
+
+
+def bowl():
+    square = {key: x * x + y * y for key, (x, y) in offsets().items()}
+    reach = max(square.values())
+    return {key: GRADIENT * value / reach for key, value in square.items()}
+
+
+def bow(angle):
+    """Quadratic along the direction at the angle, in radians from the x axis."""
+    square = {key: value ** 2 for key, value in along(angle).items()}
+    reach = max(square.values())
+    return {key: GRADIENT * value / reach for key, value in square.items()}
+
+
+def saddle(angle=0.0):
+    """A bow along the direction at the angle less a bow across it."""
+    first, second = bow(angle), bow(angle + math.pi / 2)
+    return {key: first[key] - second[key] for key in GRID}
+
+
+def xy_saddle():
+    product = {key: x * y for key, (x, y) in offsets().items()}
+    reach = max(abs(value) for value in product.values())
+    return {key: GRADIENT * value / reach for key, value in product.items()}
+
+
+def search_shapes():
+    """The shapes the placement is searched under, each of 1 %."""
+    return [
+        ("linear along x", linear(0.0)),
+        ("linear along y", linear(math.pi / 2)),
+        ("bowl", bowl()),
+        ("bow along x", bow(0.0)),
+        ("bow along y", bow(math.pi / 2)),
+        ("saddle", saddle()),
+        ("xy saddle", xy_saddle()),
+    ]
+
+
+# pieces of a placement
 
 def mirrored(group):
     """A group of the lower left quadrant and its images in the other three quadrants."""
@@ -337,9 +402,7 @@ def check(place):
 
 @functools.cache
 def _drawn():
-    # gradient imports odisyn_core, which imports this module, so it is imported only here
-    import gradient
-    return arrange(gradient.search_profiles())
+    return arrange([profile for _, profile in search_shapes()])
 
 
 def placement():

@@ -9,7 +9,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TOOL = ROOT / "tools" / "glitch.py"
-CASES = Path(__file__).resolve().parent / "cases"
 
 sys.path.insert(0, str(TOOL.parent))
 import glitch  # noqa: E402
@@ -20,8 +19,20 @@ LSB_LOW = 0.375e-6
 SAMPLE = 100e-12
 START, STOP = 50e-9, 132e-9
 
-# the deck's codes: 0 until 60 ns, then 255, 127, 128 and 127 at 20 ns intervals
-EDGES = [(60e-9, 510), (80e-9, -256), (100e-9, 2), (120e-9, -2)]
+# the deck's codes: 0 until 60 ns, then 255, 127, 128 and 127 at 20 ns intervals, with the change
+# of I+ minus I- in LSB that the binary cells 0 to 3 and the unary cells 4 to 18 make at each edge
+EDGES = [(60e-9, 30, 480), (80e-9, 0, -256), (100e-9, -30, 32), (120e-9, 30, -32)]
+FULL_SCALE = 510
+CARRY = 2
+
+# switching kick of the full-scale step against its direction, at either range, as a triangle of
+# (time after the edge in ns, share of the peak) vertices on the grid
+KICK = 150e-6
+KICK_SHAPE = [(0.2, 0), (0.3, 1), (0.4, 0)]
+KICK_AREA = 0.5 * (0.4 - 0.2) * 1e-9
+
+# unary cells later than the binary ones
+SKEW = 0.1e-9
 
 # extra shapes after an edge, as (time after the edge in ns, height in LSB) vertices on the grid
 RECTANGLE = [(0.3, 0), (0.4, -0.6), (0.9, -0.6), (1.0, 0)]
@@ -34,14 +45,19 @@ def flipped(shape):
     return [(time, -height) for time, height in shape]
 
 
-def waveform(tau=1.2e-9, delay=0.5e-9, lsb=LSB_HIGH, up=(), down=(), skip=()):
+def waveform(tau=1.2e-9, delay=0.5e-9, lsb=LSB_HIGH, up=(), down=(), skip=(), kick=0.0, skew=0.0):
+    """I+ minus I- of the deck, with the unary cells moving skew seconds after the binary ones and
+    a kick against each part of a step in proportion to its size."""
     time = np.round(np.arange(START, STOP + SAMPLE / 2, SAMPLE) / SAMPLE) * SAMPLE
     difference = np.full(time.shape, -255 * lsb)
-    for edge, steps in EDGES:
+    for edge, *parts in EDGES:
         if edge in skip:
             continue
-        elapsed = np.maximum(time - edge - delay, 0)
-        difference += steps * lsb * (1 - np.exp(-elapsed / tau))
+        for steps, late in zip(parts, (0.0, skew)):
+            elapsed = np.maximum(time - edge - delay - late, 0)
+            difference += steps * lsb * (1 - np.exp(-elapsed / tau))
+            at = [edge + late + offset * 1e-9 for offset, _ in KICK_SHAPE]
+            difference -= steps / FULL_SCALE * kick * np.interp(time, at, [share for _, share in KICK_SHAPE])
     for edge, shape in ((100e-9, up), (120e-9, down)):
         if shape:
             at = [edge + offset * 1e-9 for offset, _ in shape]
@@ -75,6 +91,10 @@ def build_cases():
     cases = {
         "ideal": ideal,
         "low_range": text(*waveform(tau=1.0e-9, delay=0.3e-9, lsb=LSB_LOW)),
+        "kick_high": text(*waveform(kick=KICK)),
+        "kick_low": text(*waveform(lsb=LSB_LOW, kick=KICK)),
+        "skew": text(*waveform(skew=SKEW)),
+        "skew_kick_low": text(*waveform(lsb=LSB_LOW, kick=KICK, skew=SKEW)),
         "up_rectangle": text(*waveform(up=RECTANGLE, down=TRIANGLE)),
         "down_rectangle": text(*waveform(up=TRIANGLE, down=flipped(RECTANGLE))),
         "garbled": edited(ideal, 400, lambda row: " ".join(
@@ -91,8 +111,12 @@ def build_cases():
     return {f"glitch_{name}.txt": content for name, content in cases.items()}
 
 
-def case(name):
-    return CASES / f"glitch_{name}.txt"
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("glitch")
+    for name, content in build_cases().items():
+        (folder / name).write_text(content)
+    return folder
 
 
 def cli(*arguments):
@@ -110,33 +134,87 @@ def figures(stdout):
     return values
 
 
-# committed inputs
-
-def test_cases_are_current():
-    for name, content in build_cases().items():
-        path = CASES / name
-        assert path.is_file(), f"{path} is missing, run python3 tests/test_glitch.py"
-        assert path.read_text() == content, f"{path} is stale, run python3 tests/test_glitch.py"
-
-
 # single-pole steps alone
+
+PRINTED = ["tau_ns", "delay_ns", "lsb_ua", "glitch_up_lsb_ns", "glitch_down_lsb_ns",
+           "glitch_up_magnitude_lsb_ns", "glitch_down_magnitude_lsb_ns",
+           "residual_up_lsb", "residual_down_lsb", "peak_residual_lsb",
+           "glitch_up_shape_lsb_ns", "glitch_down_shape_lsb_ns", "residual_up_shape_lsb", "residual_down_shape_lsb"]
+ZERO = ["glitch_up_lsb_ns", "glitch_down_lsb_ns", "glitch_up_shape_lsb_ns", "glitch_down_shape_lsb_ns",
+        "residual_up_shape_lsb", "residual_down_shape_lsb"]
+
 
 @pytest.mark.parametrize("name, tau_ns, delay_ns, lsb_ua", [
     ("ideal", 1.2, 0.5, 1.5),
     ("low_range", 1.0, 0.3, 0.375),
 ])
-def test_ideal_steps_read_zero(name, tau_ns, delay_ns, lsb_ua):
-    result = cli(case(name))
+def test_ideal_steps_read_zero(cases, name, tau_ns, delay_ns, lsb_ua):
+    result = cli(cases / f"glitch_{name}.txt")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["tau_ns", "delay_ns", "lsb_ua", "glitch_up_lsb_ns", "glitch_down_lsb_ns",
-                            "glitch_up_magnitude_lsb_ns", "glitch_down_magnitude_lsb_ns",
-                            "residual_up_lsb", "residual_down_lsb", "peak_residual_lsb"]
+    assert list(values) == PRINTED
     assert values["tau_ns"] == pytest.approx(tau_ns, rel=1e-4)
     assert values["delay_ns"] == pytest.approx(delay_ns, abs=1e-4)
     assert values["lsb_ua"] == pytest.approx(lsb_ua, rel=1e-4)
-    for figure in ("glitch_up_lsb_ns", "glitch_down_lsb_ns", "peak_residual_lsb"):
+    for figure in ZERO + ["peak_residual_lsb"]:
         assert abs(values[figure]) < 1e-3, figure
+
+
+# a kick that every step carries in proportion to its size is no glitch
+
+@pytest.mark.parametrize("name, lsb", [("kick_high", LSB_HIGH), ("kick_low", LSB_LOW)])
+def test_proportional_kick_reads_zero(cases, name, lsb):
+    result = cli(cases / f"glitch_{name}.txt")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["tau_ns"] == pytest.approx(1.2, rel=1e-4)
+    assert values["delay_ns"] == pytest.approx((0.5e-9 + KICK / FULL_SCALE / lsb * KICK_AREA) * 1e9, abs=1e-3)
+    assert values["lsb_ua"] == pytest.approx(lsb * 1e6, rel=1e-4)
+    for figure in ZERO:
+        assert abs(values[figure]) < 2e-3, figure
+
+    # the single pole cannot follow the kick, so its residual holds the kick of a 2 LSB step
+    kick = CARRY * KICK / FULL_SCALE / lsb
+    assert values["residual_up_lsb"] == pytest.approx(kick, rel=0.01)
+    assert values["residual_down_lsb"] == pytest.approx(kick, rel=0.01)
+
+
+# a skew between the unary and the binary cells
+
+def skew_area(rising):
+    """Signed glitch of the carry, in LSB ns, with the unary cells SKEW later than the binary ones.
+
+    Against a reference of the same area as the full-scale step, whose 480 of 510 LSB come SKEW
+    late, each part of a step adds its size times its own lateness. From 127 to 128 the 32 LSB of
+    the unary cell come late, and from 128 to 127 the 32 LSB leave late.
+    """
+    late = (32 - CARRY * 480 / FULL_SCALE) * SKEW * 1e9
+    return -late if rising else late
+
+
+# The two parts' tails still differ by 0.004 LSB at the end of the window, where the step is
+# scaled, so the tool reads 0.5% less than the whole area.
+SKEW_TOLERANCE = 0.02
+
+
+@pytest.mark.parametrize("name, kick", [("skew", 0.0), ("skew_kick_low", KICK / FULL_SCALE / LSB_LOW)])
+def test_skew_reads_its_area(cases, name, kick):
+    up, down = skew_area(rising=True), skew_area(rising=False)
+    assert up == pytest.approx(-3.0118, abs=1e-4)
+
+    reference, rising, falling = glitch.measure(cases / f"glitch_{name}.txt")
+    assert reference.delay == pytest.approx(0.5e-9 + 480 / FULL_SCALE * SKEW + kick * KICK_AREA, abs=1e-12)
+    for result, area in ((rising, up), (falling, down)):
+        assert result.area * 1e9 == pytest.approx(area, abs=SKEW_TOLERANCE)
+        assert result.shape_area * 1e9 == pytest.approx(area, abs=SKEW_TOLERANCE)
+
+    values = figures(cli(cases / f"glitch_{name}.txt").stdout)
+    assert values["glitch_up_lsb_ns"] == pytest.approx(up, abs=SKEW_TOLERANCE)
+    assert values["glitch_down_lsb_ns"] == pytest.approx(down, abs=SKEW_TOLERANCE)
+    assert values["glitch_up_magnitude_lsb_ns"] == pytest.approx(abs(up), abs=SKEW_TOLERANCE)
+    assert values["glitch_down_magnitude_lsb_ns"] == pytest.approx(abs(down), abs=SKEW_TOLERANCE)
+    assert values["glitch_up_shape_lsb_ns"] == pytest.approx(up, abs=SKEW_TOLERANCE)
+    assert values["glitch_down_shape_lsb_ns"] == pytest.approx(down, abs=SKEW_TOLERANCE)
 
 
 # known areas in both directions and both orders
@@ -145,15 +223,15 @@ def test_ideal_steps_read_zero(name, tau_ns, delay_ns, lsb_ua):
     ("up_rectangle", RECTANGLE_AREA, TRIANGLE_AREA, 0.6, 0.9),
     ("down_rectangle", TRIANGLE_AREA, -RECTANGLE_AREA, 0.9, 0.6),
 ])
-def test_known_areas(name, up, down, up_peak, down_peak):
-    reference, rising, falling = glitch.measure(case(name))
+def test_known_areas(cases, name, up, down, up_peak, down_peak):
+    reference, rising, falling = glitch.measure(cases / f"glitch_{name}.txt")
     assert reference.tau == pytest.approx(1.2e-9, rel=1e-4)
     assert rising.area * 1e9 == pytest.approx(up, abs=2e-3)
     assert falling.area * 1e9 == pytest.approx(down, abs=2e-3)
     assert rising.lsb == pytest.approx(LSB_HIGH, rel=1e-4)
     assert falling.lsb == pytest.approx(LSB_HIGH, rel=1e-4)
 
-    result = cli(case(name))
+    result = cli(cases / f"glitch_{name}.txt")
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert values["glitch_up_lsb_ns"] == pytest.approx(up, abs=2e-3)
@@ -163,6 +241,10 @@ def test_known_areas(name, up, down, up_peak, down_peak):
     assert values["residual_up_lsb"] == pytest.approx(up_peak, abs=2e-3)
     assert values["residual_down_lsb"] == pytest.approx(down_peak, abs=2e-3)
     assert values["peak_residual_lsb"] == pytest.approx(max(up_peak, down_peak), abs=2e-3)
+    assert values["glitch_up_shape_lsb_ns"] == pytest.approx(up, abs=2e-3)
+    assert values["glitch_down_shape_lsb_ns"] == pytest.approx(down, abs=2e-3)
+    assert values["residual_up_shape_lsb"] == pytest.approx(up_peak, abs=2e-3)
+    assert values["residual_down_shape_lsb"] == pytest.approx(down_peak, abs=2e-3)
 
 
 # bad inputs
@@ -182,11 +264,11 @@ BAD = [
 
 
 @pytest.mark.parametrize("name, message", BAD)
-def test_bad_input_fails(name, message):
+def test_bad_input_fails(cases, name, message):
     with pytest.raises(glitch.GlitchError, match=message):
-        glitch.measure(case(name))
+        glitch.measure(cases / f"glitch_{name}.txt")
 
-    result = cli(case(name))
+    result = cli(cases / f"glitch_{name}.txt")
     assert result.returncode == 1
     assert result.stdout == ""
     assert re.search(message, result.stderr)
@@ -196,9 +278,3 @@ def test_usage_error():
     result = cli()
     assert result.returncode == 2
     assert result.stdout == ""
-
-
-if __name__ == "__main__":
-    CASES.mkdir(exist_ok=True)
-    for name, content in build_cases().items():
-        (CASES / name).write_text(content)

@@ -1,4 +1,5 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
@@ -40,17 +41,51 @@ def test_one_binary_cell_low():
 
 
 def test_shapes_reach_one_percent():
-    slope = gradient.linear(0.0)
+    slope = placement.linear(0.0)
     assert max(slope.values()) - min(slope.values()) == pytest.approx(0.01)
     assert slope[(placement.SIDE - 1, 0)] > 0 > slope[(0, 0)]
-    upward = gradient.linear(math.pi / 2)
+    upward = placement.linear(math.pi / 2)
     assert upward[(0, placement.SIDE - 1)] == pytest.approx(0.005)
-    assert max(gradient.bowl().values()) == pytest.approx(0.01)
-    assert gradient.bowl()[(0, 0)] == pytest.approx(0.01)
-    assert gradient.bow(0)[(0, 7)] == pytest.approx(0.01)
-    assert gradient.bow(1)[(0, 7)] == pytest.approx(0.01 / 225)
-    assert gradient.saddle()[(0, 7)] == pytest.approx(0.01 - 0.01 / 225)
-    assert gradient.saddle()[(7, 0)] == pytest.approx(-0.01 + 0.01 / 225)
+    assert max(placement.bowl().values()) == pytest.approx(0.01)
+    assert placement.bowl()[(0, 0)] == pytest.approx(0.01)
+    assert placement.bow(0.0)[(0, 7)] == pytest.approx(0.01)
+    assert placement.bow(math.pi / 2)[(0, 7)] == pytest.approx(0.01 / 225)
+    assert placement.saddle()[(0, 7)] == pytest.approx(0.01 - 0.01 / 225)
+    assert placement.saddle()[(7, 0)] == pytest.approx(-0.01 + 0.01 / 225)
+
+
+def test_xy_saddle_changes_sign_across_each_centre_line():
+    twist = placement.xy_saddle()
+    last = placement.SIDE - 1
+    assert twist[(last, last)] == pytest.approx(0.01) and twist[(0, 0)] == pytest.approx(0.01)
+    assert twist[(0, last)] == pytest.approx(-0.01) and twist[(last, 0)] == pytest.approx(-0.01)
+    assert twist[(7, 7)] == pytest.approx(0.01 / 225)
+    assert twist[(7, 12)] == pytest.approx(-0.01 * 0.5 * 4.5 / 56.25)
+
+
+def test_rotated_shapes_follow_their_angle():
+    last = placement.SIDE - 1
+    diagonal = placement.bow(math.radians(45))
+    assert diagonal[(0, 0)] == pytest.approx(0.01) and diagonal[(last, last)] == pytest.approx(0.01)
+    assert diagonal[(0, last)] < 0.0001
+    # a saddle turned by 45 degrees is the xy saddle, within the unequal pitches' share
+    turned = placement.saddle(math.radians(45))
+    twist = placement.xy_saddle()
+    assert max(abs(turned[key] - twist[key]) for key in GRID) < 0.0002
+    assert placement.saddle(math.pi / 2)[(0, 7)] == pytest.approx(-placement.saddle()[(0, 7)])
+    names = [name for name, _ in gradient.rotated()]
+    assert names == ["bow at 30 degrees", "bow at 45 degrees", "bow at 60 degrees",
+                     "saddle at 15 degrees", "saddle at 30 degrees"]
+
+
+def test_search_shapes():
+    names = [name for name, _ in placement.search_shapes()]
+    assert names == ["linear along x", "linear along y", "bowl", "bow along x", "bow along y", "saddle", "xy saddle"]
+
+
+def test_pitch_is_the_drawn_one():
+    assert (placement.UNIT_PITCH_X, placement.UNIT_PITCH_Y) == (gradient.LAYOUT.UNIT_PITCH_X,
+                                                                gradient.LAYOUT.UNIT_PITCH_Y)
 
 
 def test_supply_lowers_current_by_gm_over_id():
@@ -115,17 +150,36 @@ def test_placement_counts_rows_and_symmetry():
 
 
 def test_placement_is_repeatable():
-    assert placement.arrange(gradient.search_profiles()) == placement.placement()
+    assert placement.arrange([profile for _, profile in placement.search_shapes()]) == placement.placement()
+
+
+def test_placement_imports_no_gradient_script():
+    result = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, 'layout'); import placement; "
+                             "placement.placement(); print(sorted(name for name in sys.modules "
+                             "if name in ('gradient', 'odisyn_core', 'core_layout')))"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "[]"
 
 
 def test_drawn_beats_row_by_row():
     placements = [("drawn", placement.placement()), ("row by row", placement.row_by_row())]
     rows = dict(gradient.table(placements, {name: bowl_drops() for name, _ in placements}))
-    drawn = gradient.worst(pair for _, pair in rows["drawn"])
-    plain = gradient.worst(pair for _, pair in rows["row by row"])
+    drawn = gradient.worst(pair for _, _, pair in rows["drawn"])
+    plain = gradient.worst(pair for _, _, pair in rows["row by row"])
     assert drawn[1] < plain[1]
     assert max(drawn) < 0.05
-    assert [shape for shape, _ in rows["drawn"]][2] == "linear, worst direction"
+    shapes = [(shape, searched) for shape, searched, _ in rows["drawn"]]
+    assert shapes[:7] == [(name, True) for name, _ in placement.search_shapes()]
+    assert shapes[7:] == [("linear, worst direction", False)] + [(name, False) for name, _ in gradient.rotated()] + \
+        [("bow, worst direction", False), ("saddle, worst direction", False), ("supply drop", False)]
+
+
+def test_search_under_the_xy_saddle_lowers_its_dnl():
+    without = gradient.load_placement(CASES / "placement_without_xy.py")
+    drawn = placement.placement()
+    twist = placement.xy_saddle()
+    assert gradient.inl_dnl(drawn, twist)[1] < 0.5 * gradient.inl_dnl(without, twist)[1]
 
 
 # command line
@@ -140,10 +194,12 @@ def test_main_tables_another_placement(monkeypatch, capsys):
     assert gradient.main([str(CASES / "placement_row_by_row.py")]) == 0
     lines = capsys.readouterr().out.splitlines()
     rows = [line.split(" | ") for line in lines if line.startswith("| ") and "LSB" in line]
-    assert len(rows) == 2 * 8 + 2
+    assert len(rows) == 2 * 16 + 4
     for index in range(0, len(rows), 2):
-        assert rows[index][1] == "placement_row_by_row.py" and rows[index + 1][1] == "row by row"
-        assert rows[index][2:] == rows[index + 1][2:]
+        assert rows[index][2] == "placement_row_by_row.py" and rows[index + 1][2] == "row by row"
+        assert rows[index][1] == rows[index + 1][1]
+        assert rows[index][3:] == rows[index + 1][3:]
+    assert [row[1] for row in rows[::2]] == ["yes"] * 7 + ["no"] * 9 + ["yes", ""]
 
 
 @pytest.mark.parametrize("name, message", [

@@ -50,6 +50,8 @@ class Step:
     delay: float
     tau: float
     size: float
+    elapsed: np.ndarray
+    shape: np.ndarray
 
 
 @dataclass
@@ -57,6 +59,8 @@ class Glitch:
     area: float
     peak: float
     lsb: float
+    shape_area: float
+    shape_peak: float
 
 
 def read_waveform(path):
@@ -121,9 +125,8 @@ def window(wave, start, stop, kink=None):
     return times, np.interp(times, wave.time, wave.difference)
 
 
-def single_pole(time, edge, step):
-    elapsed = np.maximum(time - edge - step.delay, 0)
-    return 1 - np.exp(-elapsed / step.tau)
+def single_pole(time, start, tau):
+    return 1 - np.exp(-np.maximum(time - start, 0) / tau)
 
 
 def full_scale_step(wave, edge):
@@ -154,9 +157,8 @@ def full_scale_step(wave, edge):
     # the delay makes the single pole's area equal to that of the step. The residual, not the
     # step, is integrated, so that coarse time points in the tail cost no accuracy.
     def excess(delay):
-        step = Step(delay, tau, size)
         time, difference = window(wave, edge, end, kink=edge + delay)
-        return np.trapezoid((difference - before) / size - single_pole(time, edge, step), time)
+        return np.trapezoid((difference - before) / size - single_pole(time, edge + delay, tau), time)
 
     early, late = 0.0, FULL_SCALE_WINDOW / 2
     if excess(early) > 0 or excess(late) < 0:
@@ -164,14 +166,19 @@ def full_scale_step(wave, edge):
     for _ in range(60):
         middle = (early + late) / 2
         early, late = (middle, late) if excess(middle) < 0 else (early, middle)
-    return Step((early + late) / 2, tau, size)
+    return Step((early + late) / 2, tau, size, time - edge, (difference - before) / size)
+
+
+def full_scale_shape(step, elapsed):
+    """The full-scale step normalised to 1, at the given times after its edge."""
+    return np.interp(elapsed, step.elapsed, step.shape, left=0)
 
 
 def glitch(wave, edge, reference, rising):
     before = level(wave, edge - LEVEL_BEFORE, edge)[0].mean()
     end = edge + GLITCH_WINDOW
     final, times = level(wave, end - FINAL_SPAN, end)
-    size = ((final - before) / single_pole(times, edge, reference)).mean()
+    size = ((final - before) / single_pole(times, edge + reference.delay, reference.tau)).mean()
 
     steps = size / reference.size * FULL_SCALE_STEPS
     expected = GLITCH_STEPS if rising else -GLITCH_STEPS
@@ -181,8 +188,16 @@ def glitch(wave, edge, reference, rising):
     lsb = abs(size) / GLITCH_STEPS
 
     time, difference = window(wave, edge, end, kink=edge + reference.delay)
-    residual = difference - before - size * single_pole(time, edge, reference)
-    return Glitch(np.trapezoid(residual, time) / lsb, np.abs(residual).max() / lsb, lsb)
+    residual = difference - before - size * single_pole(time, edge + reference.delay, reference.tau)
+
+    # the full-scale step's own shape, scaled to meet this step over the same span, holds the
+    # switching kick that grows with the step, which the single pole leaves in the residual
+    elapsed = np.union1d(time - edge, reference.elapsed[reference.elapsed < GLITCH_WINDOW])
+    scale = ((final - before) / full_scale_shape(reference, times - edge)).mean()
+    shaped = np.interp(edge + elapsed, wave.time, wave.difference) - before \
+        - scale * full_scale_shape(reference, elapsed)
+    return Glitch(np.trapezoid(residual, time) / lsb, np.abs(residual).max() / lsb, lsb,
+                  np.trapezoid(shaped, elapsed) / lsb, np.abs(shaped).max() / lsb)
 
 
 def measure(path):
@@ -213,6 +228,10 @@ def main(argv=None):
         "residual_up_lsb": up.peak,
         "residual_down_lsb": down.peak,
         "peak_residual_lsb": max(up.peak, down.peak),
+        "glitch_up_shape_lsb_ns": up.shape_area * 1e9,
+        "glitch_down_shape_lsb_ns": down.shape_area * 1e9,
+        "residual_up_shape_lsb": up.shape_peak,
+        "residual_down_shape_lsb": down.shape_peak,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

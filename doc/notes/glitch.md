@@ -1,6 +1,6 @@
 # Glitch at the major carry
 
-At the step from code 127 to 128 the four binary cells turn off and one more unary cell turns on. Any difference in when their switches move, and in the charge their gates couple into the outputs, shows as a glitch on I+ minus I-. benches/glitch.sp measures it on the whole DAC as the settle bench runs it: the logic through d_cosim, the 19 latches, the bias generator and the extracted core, with 1 kOhm in parallel with 1 pF on each output, at the high range. The area arithmetic is done by `tools/glitch.py`, which the bench runs as its post script on the waveform that the deck writes.
+At the step from code 127 to 128 the four binary cells turn off and one more unary cell turns on. Any difference in when their switches move, and in the charge their gates couple into the outputs, shows as a glitch on I+ minus I-. benches/glitch.sp measures it on the whole DAC as the settle bench runs it: the logic through d_cosim, the 19 latches, the bias generator and the extracted core, with 1 kOhm in parallel with 1 pF on each output, at both ranges. The area arithmetic is done by `tools/glitch.py`, which the bench runs as its post script on the waveform that the deck writes.
 
 ## Method
 
@@ -14,8 +14,9 @@ The load filters every step, so even an ideal DAC leaves an area of about 3.4 LS
 4. The delay is chosen so that the single pole has the same area as the full-scale step over the 19.5 ns after its edge. The residual, not the step, is integrated, so coarse time points in the tail cost no accuracy.
 5. Each 2 LSB step is scaled so that the single pole meets it, on average, over 8.5 to 9.5 ns after its edge. The LSB is half of that step.
 6. The glitch is the integral of I+ minus I- less the scaled single pole from the edge to 9.5 ns after it, in LSB ns and signed. The window ends short of the next rising CLK edge, where the following code is sampled and the held gates take a small kick.
+7. The same step is also compared with the full-scale step itself, normalised to 1, moved to the 2 LSB step's own CLK edge and scaled to meet it over 8.5 to 9.5 ns. Both waveforms are taken at the time points of each.
 
-With the delay set by area, the glitch is the area by which a 2 LSB step departs from the full-scale step scaled down to 2 LSB, and a DAC whose every step has the shape of its full-scale step reads zero. The time constant then does not change the glitch, only the shape of the residual.
+With the delay set by area, the glitch is the area by which a 2 LSB step departs from the full-scale step scaled down to 2 LSB, and a DAC whose every step has the shape of its full-scale step reads zero. The time constant then does not change the glitch, only the shape of the residual. The two references thus give nearly the same area but not the same residual. Every full-scale step carries a kick against its direction about 0.3 ns after the edge, the charge that the switch gates couple into the outputs, and each 2 LSB step carries the same kick in proportion, because the switched gate width follows the switched current. The single pole has no kick, so its residual holds it, while the full-scale step's own shape takes it out.
 
 | Figure | Definition |
 |---|---|
@@ -24,35 +25,51 @@ With the delay set by area, the glitch is the area by which a 2 LSB step departs
 | glitch_up_lsb_ns, glitch_down_lsb_ns | signed glitch of the steps from 127 to 128 and from 128 to 127 |
 | glitch_up_magnitude_lsb_ns, glitch_down_magnitude_lsb_ns | their magnitudes, which the rows glitch_up and glitch_down judge at 2 LSB ns at most |
 | residual_up_lsb, residual_down_lsb, peak_residual_lsb | largest magnitude of the residual in each window, and the larger of the two |
+| glitch_up_shape_lsb_ns, glitch_down_shape_lsb_ns | signed glitch against the full-scale step's own shape |
+| residual_up_shape_lsb, residual_down_shape_lsb | largest magnitude of the residual against that shape in each window |
 
 The script fails, with a message and no figures, on a missing or empty file, a header other than `time difference clock`, a field that is not a finite number, a time that does not increase, a missing switching edge, a waveform that does not cover a window, a full-scale step that does not rise or decay, or a 2 LSB step more than 25% away from 2/510 of the full-scale step.
 
+`tests/test_glitch.py` builds waveforms of the deck's codes from single-pole steps in a temporary folder and runs the script on them. Plain steps read zero at both ranges. A kick of 150 uA against the full-scale step, 0.3 ns after the edge and carried by every step in proportion to its size, reads zero against both references at both ranges, while the single pole's residual holds the kick of the 2 LSB step (0.39 LSB at the high range and 1.57 LSB at the low). Unary cells that move 0.1 ns after the binary ones read the area that the delay of each part gives against the equally delayed full-scale step, -3.01 LSB ns from 127 to 128 and +3.01 LSB ns back. Rectangles and triangles added after an edge read their own areas, and each malformed input fails with its message.
+
 ## Results
 
-High range, from `signoff sim signoff/odisyn.toml glitch --corner tt_1v20_27c --out build/glitch_dev` and the same with `--corner ss_1v14_0c`:
+From `signoff sim signoff/odisyn.toml glitch --corner tt_1v20_27c,ss_1v14_0c --at range_high=0,1 -j 2` at commit c5ba88a, with odisyn_latch on all 19 cells, on the extracted core of the placement searched under the xy saddle:
 
-| Figure | tt_1v20_27c | ss_1v14_0c |
-|---|---|---|
-| tau_ns | 1.2325 | 1.2295 |
-| delay_ns | 0.432 | 0.494 |
-| lsb_ua | 1.5065 | 1.4924 |
-| glitch_up_lsb_ns | -0.082 | +0.016 |
-| glitch_down_lsb_ns | +0.075 | +0.012 |
-| residual_up_lsb | 0.44 | 0.37 |
-| residual_down_lsb | 0.46 | 0.40 |
+| Figure | tt_1v20_27c, low | ss_1v14_0c, low | tt_1v20_27c, high | ss_1v14_0c, high |
+|---|---|---|---|---|
+| tau_ns | 1.2225 | 1.2232 | 1.2323 | 1.2293 |
+| delay_ns | 1.260 | 1.289 | 0.436 | 0.499 |
+| lsb_ua | 0.3772 | 0.3738 | 1.5057 | 1.4917 |
+| glitch_up_lsb_ns | -0.126 | +0.044 | -0.118 | -0.031 |
+| glitch_down_lsb_ns | +0.057 | -0.080 | +0.105 | +0.026 |
+| residual_up_lsb | 3.52 | 3.35 | 0.89 | 0.86 |
+| residual_down_lsb | 4.05 | 3.82 | 1.01 | 0.97 |
+| glitch_up_shape_lsb_ns | -0.120 | +0.050 | -0.119 | -0.032 |
+| glitch_down_shape_lsb_ns | +0.051 | -0.085 | +0.107 | +0.027 |
+| residual_up_shape_lsb | 4.24 | 4.12 | 1.07 | 1.05 |
+| residual_down_shape_lsb | 4.76 | 4.53 | 1.18 | 1.15 |
 
-Both directions are under a tenth of an LSB ns at both corners, against the limit of 2 LSB ns. The residual is a lobe of 0.35 to 0.45 LSB against the direction of the step 0.25 to 0.3 ns after the edge, preceded in the step from 128 to 127 by a lobe of the same size the other way, and a tail of a few hundredths of an LSB over the next 2 ns.
+All areas lie under 0.13 LSB ns against the limit of 2 LSB ns, and the two references agree within 0.007 LSB ns.
 
-With odisyn_latch on all 19 cells, the same deck and script read:
+The full-scale step's kick is 130 to 160 uA at both ranges, 0.23 to 0.32 ns after the edge, which is 87 to 95 LSB at the high range and 396 to 424 LSB at the low range. In a 2 LSB step that is 0.34 to 0.37 LSB and 1.55 to 1.66 LSB, which the single pole's residual holds, and at the low range the area-matched delay moves out to 1.26 to 1.29 ns to balance it.
 
-| Figure | tt_1v20_27c | ss_1v14_0c |
-|---|---|---|
-| glitch_up_lsb_ns | -0.117 | -0.030 |
-| glitch_down_lsb_ns | +0.104 | +0.025 |
-| residual_up_lsb | 0.89 | 0.86 |
-| residual_down_lsb | 1.01 | 0.97 |
+Against the full-scale step's own shape the kick is gone, and what is left is a lobe of about 80 ps near 0.2 ns after the edge, up to 4.8 LSB at the low range and 1.2 LSB at the high range. The latch of cell 11, the unary cell of the carry, drives switches 16 times as wide as those of cell 0 (16 um against 1 um). At tt_1v20_27c, low range, its falling gate crosses half the supply 191 ps after the CLK edge against 179 and 185 ps for cells 0 and 3, and its rising gate 230 ps against 207 and 218 ps, as in the full-scale step. In the full-scale step all gates of one side move the same way, so the offset only smears the kick. At the carry the 15 units that leave and the 16 that arrive couple charge of opposite sign, which cancels only where their edges overlap. The lobe therefore holds almost no charge, and the glitch areas stay small. What sets the sign and the size of the areas, which change between the corners, was not traced.
 
-The large latch of cells 3 to 18 halved the peak residual at both corners and reduced the areas at tt_1v20_27c by a third. At ss_1v14_0c both versions lie within 0.03 LSB ns of zero, near the accuracy of the run.
+With odisyn_latch on cells 0 to 2 and odisyn_latch_large on cells 3 to 18 (commit cca7ef5), the same deck and script read on the same core:
+
+| Figure | tt_1v20_27c, low | ss_1v14_0c, low | tt_1v20_27c, high | ss_1v14_0c, high |
+|---|---|---|---|---|
+| glitch_up_lsb_ns | -0.063 | +0.146 | -0.083 | +0.015 |
+| glitch_down_lsb_ns | +0.011 | -0.129 | +0.077 | +0.013 |
+| residual_up_lsb | 1.80 | 1.63 | 0.44 | 0.37 |
+| residual_down_lsb | 1.83 | 1.68 | 0.46 | 0.40 |
+| glitch_up_shape_lsb_ns | -0.057 | +0.152 | -0.083 | +0.015 |
+| glitch_down_shape_lsb_ns | +0.005 | -0.135 | +0.077 | +0.014 |
+| residual_up_shape_lsb | 1.69 | 1.38 | 0.43 | 0.36 |
+| residual_down_shape_lsb | 2.36 | 2.04 | 0.58 | 0.52 |
+
+The large latch brought the unary gates within 3 to 5 ps of the binary ones at tt_1v20_27c, low range, and halved the peak residual at both ranges and corners against either reference. Its areas were smaller at tt_1v20_27c and at the high range, and larger at ss_1v14_0c, low range, where they reached 0.146 LSB ns against 0.080. Both versions stay under a tenth of the limit. With the two latch sizes, every area is within 0.002 LSB ns of the same run on the core drawn before the xy saddle joined the placement search.
 
 ## Accuracy and cost
 
@@ -65,4 +82,17 @@ The glitch is small against the areas of the steps themselves, so the run is set
 | 0.2 ns | 14 | -0.049 | +0.042 | 70 s |
 | 1 ns | 7 | +0.024 | -0.157 | 60 s |
 
-A 1 ns step limit, as the ramp bench uses, lets the integrator take steps of up to 1 ns through the tail of a 2 LSB step, whose current lies far inside its tolerance, and the levels and the tail come out wrong by a tenth of an LSB ns. Integrating the step itself on a 10 ps grid interpolated from the time points, as the first form of the script did, moved the figures by a further 0.005 LSB ns at the 0.2 ns limit. The deck therefore keeps the step limit of 0.2 ns, the default xtrtol of 7 and reltol of 1e-4, writes the time points as they are, and uses KLU, which changed no figure in the sixth digit. The two runs of the results table took 105 and 111 s of CPU on one thread, side by side on the shared machine, and the bench's `minutes` of 6 is more than three times the longer.
+At the low range the same charge is four times as many LSB, so the run was checked again there, at commit c5ba88a at tt_1v20_27c, whose up step has the largest area, and with the two latch sizes at ss_1v14_0c:
+
+| Latch | Corner | Step limit | reltol | glitch_up_lsb_ns | glitch_down_lsb_ns |
+|---|---|---|---|---|---|
+| one size | tt_1v20_27c | 0.2 ns | 1e-4 | -0.126 | +0.057 |
+| one size | tt_1v20_27c | 0.1 ns | 1e-4 | -0.133 | +0.072 |
+| one size | tt_1v20_27c | 0.2 ns | 1e-5 | -0.125 | +0.065 |
+| two sizes | ss_1v14_0c | 0.2 ns | 1e-4 | +0.146 | -0.129 |
+| two sizes | ss_1v14_0c | 0.1 ns | 1e-4 | +0.142 | -0.121 |
+| two sizes | ss_1v14_0c | 0.2 ns | 1e-5 | +0.159 | -0.127 |
+
+The deck as it stands is within 0.015 LSB ns of both tighter runs at either corner, less than a hundredth of the margin to the limit. The tighter runs at tt_1v20_27c took 57 s and 67 s of CPU.
+
+A 1 ns step limit, as the ramp bench uses, lets the integrator take steps of up to 1 ns through the tail of a 2 LSB step, whose current lies far inside its tolerance, and the levels and the tail come out wrong by a tenth of an LSB ns. Integrating the step itself on a 10 ps grid interpolated from the time points, as the first form of the script did, moved the figures by a further 0.005 LSB ns at the 0.2 ns limit. The deck therefore keeps the step limit of 0.2 ns, the default xtrtol of 7 and reltol of 1e-4, writes the time points as they are, and uses KLU, which changed no figure in the sixth digit. The four runs of the results table took 154 s of CPU together, two at a time on one thread each, against the bench's `minutes` of 8 for each run.
