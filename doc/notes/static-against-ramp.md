@@ -73,3 +73,23 @@ The ramp's INL and DNL are those of its end-of-cycle reading, from the third com
 Over all 256 codes the two INL curves differ by at most 0.001 LSB at either seed, and I+ minus I- by at most 0.55 nA. The ramp took 1,067 to 1,197 s a run and the linearity bench about 30 s.
 
 The deck of seed 30001 that the ramp left in its run folder was run once more with `ngspice -b`, with XLOGIC above XDUT, the order that `benches/whole_dac.inc` has at commit 31da51e. It gave a max abs INL of 0.251 LSB at code 109, a max abs DNL of 0.137 LSB at code 240 and an LSB of 0.379037 uA, and its INL differs from that of the linearity bench by up to 0.30 LSB at one code. That is another mismatch sample, not the same one read through the latches.
+
+## Slow corner, high range
+
+dnl_high is judged at the high range at every corner, so the same comparison was repeated at ss_1v14_0c, high range. The two commands below ran on the tree of commit 8a80027 (one latch size) with the core as redrawn for the switching order of commit 45a9d8a, the latches and the bias as schematics.
+
+```
+signoff sim signoff/odisyn.toml ramp --corner ss_1v14_0c --samples 2 --seed 3 --at range_high=1 -j 2 --out build/v6_ramp
+signoff sim signoff/odisyn.toml linearity --corner ss_1v14_0c --samples 2 --seed 3 --at range_high=1 -j 1 --out build/v6_lin
+```
+
+| Seed | Figure | Linearity bench | Ramp, end of cycle | Difference |
+|---|---|---|---|---|
+| 30001 | max abs INL | 0.239405 LSB at code 176 | 0.238952 LSB at code 176 | 0.0005 LSB |
+| 30001 | max abs DNL | 0.160511 LSB at code 112 | 0.160508 LSB at code 112 | 0.000003 LSB |
+| 30001 | LSB | 1.52418 uA | 1.52418 uA | |
+| 30002 | max abs INL | 0.112521 LSB at code 91 | 0.112331 LSB at code 91 | 0.0002 LSB |
+| 30002 | max abs DNL | 0.127992 LSB at code 128 | 0.127986 LSB at code 128 | 0.000006 LSB |
+| 30002 | LSB | 1.50564 uA | 1.50565 uA | |
+
+Over all 256 codes the INL curves differ by at most 0.0016 LSB at either seed, and I+ minus I- by at most 2 nA, the last printed digit of the written currents. The stand-in is therefore exact where both linearity rows are judged, at the corner where the gates move slowest.
