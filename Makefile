@@ -6,7 +6,7 @@ RAMP_RUNS := build/signoff/odisyn.sim.ramp/spec/ramp
 PACKAGES := build/packages.stamp
 FLOW_DIR := build/flow
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-DRAWN_BLOCKS := odisyn_core odisyn_latch
+DRAWN_BLOCKS := odisyn_core odisyn_latch odisyn_bias
 
 .PHONY: all build generated check-generated flow test ramp plot datasheet-plots sizing headroom resetlatch mismatch crossings layout antenna gradient clean
 
@@ -25,11 +25,12 @@ $(PACKAGES): requirements.txt
 
 generated: $(PACKAGES)
 	python3 spice/odisyn_core.py > spice/odisyn_core.spice
+	python3 spice/odisyn_bias.py > spice/odisyn_bias.spice
 	python3 sizing/tables.py
 
 # generated files must equal the committed ones
 check-generated: generated
-	git diff --exit-code -- spice/odisyn_core.spice sizing/tables
+	git diff --exit-code -- spice/odisyn_core.spice spice/odisyn_bias.spice sizing/tables
 
 # the register and decoder through the OpenROAD flow, and their gates as a SPICE subcircuit
 flow: $(FLOW_DIR)/odisyn_logic_gates.spice
@@ -57,6 +58,7 @@ datasheet-plots: $(PACKAGES)
 layout: $(PACKAGES)
 	python3 layout/odisyn_core.py --png doc/odisyn_core_layout.png
 	python3 layout/odisyn_latch.py --png doc/odisyn_latch_layout.png
+	python3 layout/odisyn_bias.py --png doc/odisyn_bias_layout.png
 
 # the kit's antenna deck on the GDS of every drawn block in build/layout
 antenna: $(PACKAGES)
@@ -64,6 +66,7 @@ antenna: $(PACKAGES)
 
 gradient: $(PACKAGES)
 	python3 layout/gradient.py
+	python3 layout/odisyn_bias.py --gradient
 
 sizing: $(PACKAGES)
 	python3 sizing/unit.py

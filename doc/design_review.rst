@@ -172,11 +172,11 @@ The specification stood whole when the drawn core, the model and the flow were r
      - ``layout/odisyn_core.py``; DRC and LVS of ``signoff/odisyn_core.toml``
      - fixed
    * - T5
-     - The latch bench loaded a gate with one 2 um finger; with each cell's own switch the gate delays spread 76 ps over the 19 cells at ss_1v14_0c.
+     - The latch bench loaded a gate with one 2 um finger; with each cell's own switch the gate delays spread 76 ps over the 19 cells at ss_1v14_0c. That figure mixed each cell's designed overlap into the skew (V1).
      - medium
-     - A large latch with wider drivers, data stacks and enable inverter for cell 3 and the unary cells, odisyn_latch for cells 0 to 2; the latch bench holds one latch for each load the core gives a gate, with the extraction's gate lines.
-     - latch bench: spread 45.2 ps at ss_1v14_0c, close 56.9 ps after CLK rises at ff_1v26_85c (``doc/notes/latch.md``); glitch bench and rows glitch_up and glitch_down at tt_1v20_27c and ss_1v14_0c (``doc/notes/glitch.md``)
-     - fixed
+     - The latch bench holds one latch for each load the core gives a gate, with the extraction's gate lines. A large latch for cell 3 and the unary cells answered the mixed figure and was dropped again under V1.
+     - latch bench, row latch_skew (``doc/notes/latch.md``); glitch bench and rows glitch_up and glitch_down (``doc/notes/glitch.md``)
+     - fixed under V1
    * - T6
      - The benches of inl_low, dnl_high, fs_ratio and the model drive the switch gates from B sources through the drivers' on-resistance, while the README said the latches are schematics in every bench.
      - medium
@@ -252,6 +252,64 @@ The plan's new parts (the supply mesh and its bench, the drawn latch and bias, t
      - medium
      - The spread of the drop over the 255 unit sources held to 0.1 mV beside the drop itself.
      - supply bench, row supply_spread: 0.052 mV at most
+     - fixed
+
+Review of the core's supply, the latch timing and the glitch bench
+------------------------------------------------------------------
+
+The specification stood whole at this review (commit cca7ef5). The review read the supply mesh and its resistor writer, the switching order, the two latch sizes and their bench, the glitch bench and the docs, and checked the drawn wiring against an independent resistance extraction of the GDS, which agreed within 3%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - V1
+     - The latch bench's spread, the latest of the 20 gate delays less the earliest, held each cell's designed overlap (34 to 55 ps) as well as its skew. T5 above read the same mixed figure: edge by edge the single latch size skewed 39 ps at ss_1v14_0c, inside the 50 ps budget, and the large latch that answered T5 cost power, common-node dip and ramp iterations.
+     - medium
+     - The latch bench prints the skew of each of the four gate edges over the cells and each cell's overlap apart. latch_skew (at most 50 ps at ss_1v14_0c) and latch_close (at most 100 ps at ff_1v26_85c) are rows. One latch size drives all 19 cells again.
+     - rows latch_skew and latch_close; the choice with its figures in ``doc/notes/latch.md`` (One size or two)
+     - fixed
+   * - V2
+     - The glitch rows judged the high range only, where the same charge is a quarter of the LSB ns of the low range.
+     - medium
+     - glitch_up and glitch_down at both ranges, at tt_1v20_27c and ss_1v14_0c. The glitch script also prints the peak residual against the full-scale step's own shape scaled to 2 LSB. A test in which every step carries a kick in proportion to its size reads zero, and a test with the unary cells 0.1 ns behind the binary cells reads its known area.
+     - rows glitch_up and glitch_down; ``tests/test_glitch.py``
+     - fixed
+   * - V3
+     - The datasheet described the superseded core, with figures from two older commits and no supply or glitch rows.
+     - medium
+     - Every figure of the datasheet and the README from one run of the design as it stands, with its command and commit.
+     - README and datasheet
+     - fixed
+   * - V4
+     - The switching order was scored on the shapes it was searched on, and the search held no xy saddle (0.042 LSB of DNL under a 1% xy saddle).
+     - low
+     - The xy saddle is searched too, and the gradient script prints bows and saddles turned by 15 to 60 degrees, and the worst of 72 directions, as shapes the search never saw.
+     - ``make gradient``: worst DNL 0.035 LSB, xy saddle 0.016 LSB (``doc/notes/switching-order.md``)
+     - fixed
+   * - V5
+     - The supply bound used the kit's high-resistance set as it stands at 85 C, where the metals are about 20% more resistive.
+     - low
+     - The resistor writer gives every metal segment the sheet resistance temperature coefficient of the SG13G2 Process Specification (section 2.13), about the simulator's nominal temperature; the cuts keep theirs, for which the specification gives none.
+     - rows supply_drop, supply_spread and output_drop at every corner: 0.170 mV, 0.064 mV and 0.73 mV at ff_1v26_85c
+     - fixed
+   * - V6
+     - The static benches' stand-in for the latches was shown equal to the ramp through the real latches at tt_1v20_27c, low range, only.
+     - low
+     - The same-seed comparison repeated at ss_1v14_0c, high range, where dnl_high is judged at its slowest gates; the README states the stand-in as an exception with that evidence.
+     - linearity bench and ramp at seeds 30001 and 30002: INL within 0.0016 LSB at every code (``doc/notes/static-against-ramp.md``)
+     - fixed
+   * - V7
+     - tests/cases/glitch_*.txt, about 10,000 lines written by a test, did not say that they were generated.
+     - low
+     - The glitch tests write their waveforms into a temporary folder, and the committed copies are gone.
+     - ``tests/test_glitch.py``
      - fixed
 
 Budgets that are missed

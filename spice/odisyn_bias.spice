@@ -1,21 +1,20 @@
-* odisyn_bias: cascode bias generator fed from IREF, mirror ratio switched by RANGE
+* odisyn_bias, written by spice/odisyn_bias.py; edit the generator, not this file
 
 .subckt odisyn_bias IREF RANGE VBP VBC VDD VSS
 * junction areas: as, ad left at 0 so the kit's subcircuit estimates them
-* NMOS units 8u/2u at 2 uA, weak inversion, so VGS near 0.30 V leaves the output cascode
-*   0.15 V of VDS under VBP at ss high range
-* NMOS cascode units 8u/0.5u at the same density
 * groups are drawn one instance a unit and not with m=, because the kit draws the W and L
 *   mismatch once an instance, and m= would give a whole group the W and L spread of one unit
+* no wiring estimates, the extraction of the drawn bias holds the wiring
 
 * reference, 5 units under a diode cascode; IREF sits two VGS up and is the cascode gate line
-* XND 5 x 8u/2u
+* XND 5 x 8u/2u ng=2: weak inversion at 2 uA, VGS near 0.30 V, so the output cascode keeps 0.15 V of VDS under
+*   VBP at ss high range
 XND0 NG NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XND1 NG NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XND2 NG NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XND3 NG NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XND4 NG NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-* XNDC 5 x 8u/0.5u
+* XNDC 5 x 8u/0.5u ng=2: the unit's current density at a quarter of its length
 XNDC0 IREF IREF NG VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNDC1 IREF IREF NG VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNDC2 IREF IREF NG VSS sg13_lv_nmos w=8u l=0.5u ng=2
@@ -24,7 +23,7 @@ XNDC4 IREF IREF NG VSS sg13_lv_nmos w=8u l=0.5u ng=2
 
 * master feed, 12 units always and 36 more at the high range, each with its cascode;
 * the cascode sets every mirror VDS to that of the reference, so the ratio holds at both VBP levels
-* XNB 12 x 8u/2u
+* XNB 12 x 8u/2u ng=2, as XND
 XNB0 YB NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNB1 YB NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNB2 YB NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
@@ -37,7 +36,7 @@ XNB8 YB NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNB9 YB NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNB10 YB NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNB11 YB NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-* XNBC 12 x 8u/0.5u
+* XNBC 12 x 8u/0.5u ng=2, as XNDC
 XNBC0 NB IREF YB VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNBC1 NB IREF YB VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNBC2 NB IREF YB VSS sg13_lv_nmos w=8u l=0.5u ng=2
@@ -50,7 +49,7 @@ XNBC8 NB IREF YB VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNBC9 NB IREF YB VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNBC10 NB IREF YB VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNBC11 NB IREF YB VSS sg13_lv_nmos w=8u l=0.5u ng=2
-* XNX 36 x 8u/2u
+* XNX 36 x 8u/2u ng=2, as XND
 XNX0 YX NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNX1 YX NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNX2 YX NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
@@ -87,7 +86,7 @@ XNX32 YX NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNX33 YX NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNX34 YX NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNX35 YX NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-* XNXC 36 x 8u/0.5u
+* XNXC 36 x 8u/0.5u ng=2, as XNDC
 XNXC0 NX IREF YX VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNXC1 NX IREF YX VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNXC2 NX IREF YX VSS sg13_lv_nmos w=8u l=0.5u ng=2
@@ -125,15 +124,18 @@ XNXC33 NX IREF YX VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNXC34 NX IREF YX VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XNXC35 NX IREF YX VSS sg13_lv_nmos w=8u l=0.5u ng=2
 
-* drain switches 4u/0.13u for every 12 units, so both groups see the same drop
+* drain switches, one always on for the 12 units and three on RANGE for the 36
+* XSB 4u/0.13u: 4u for every 12 units, so both groups see the same drop
 XSB VBP VDD NB VSS sg13_lv_nmos w=4u l=0.13u ng=1
-* XSX 3 x 4u/0.13u
+* XSX0 4u/0.13u, as XSB
 XSX0 VBP RANGE NX VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* XSX1 4u/0.13u, as XSB
 XSX1 VBP RANGE NX VSS sg13_lv_nmos w=4u l=0.13u ng=1
+* XSX2 4u/0.13u, as XSB
 XSX2 VBP RANGE NX VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
 * master, 64 units with their cascode, diode through the cascode so its VSD equals the array's
-* XPM 64 x 2.5u/4.5u
+* XPM 64 x 2.5u/4.5u: the core's unit, so that VBP sets the array's units at the master's density
 XPM0 SM VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XPM1 SM VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XPM2 SM VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
@@ -198,27 +200,25 @@ XPM60 SM VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XPM61 SM VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XPM62 SM VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
 XPM63 SM VBP VDD VDD sg13_lv_pmos w=2.5u l=4.5u ng=1
+* XPC 128u/0.25u ng=32: the core's cascode of 2u a unit at 0.25u for 64 units, fingers of 4u
 XPC VBP VBC SM VDD sg13_lv_pmos w=128u l=0.25u ng=32
 
 * cascode bias, 4 units always and 4 more at the high range, 8 uA or 16 uA
-* XNC 4 x 8u/2u
+* XNC 4 x 8u/2u ng=2, as XND
 XNC0 NC NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNC1 NC NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNC2 NC NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNC3 NC NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
-* XNE 4 x 8u/2u
+* XNE 4 x 8u/2u ng=2, as XND
 XNE0 NE NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNE1 NE NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNE2 NE NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
 XNE3 NE NG VSS VSS sg13_lv_nmos w=8u l=2u ng=2
+* XSC 1u/0.13u: minimum length in series with a group of 4 units
 XSC VBC VDD NC VSS sg13_lv_nmos w=1u l=0.13u ng=1
+* XSE 1u/0.13u, as XSC
 XSE VBC RANGE NE VSS sg13_lv_nmos w=1u l=0.13u ng=1
-* diode of low W/L, so its VSG is the cascode's VSG plus the unit's VSD; 8u/4u leaves at least
-* 57 mV over VDSAT on both the MSB unit and its cascode at ss 0 C and 85 C, both ranges
+* XPB 8u/4u: low W/L, so its VSG is the cascode's VSG plus the unit's VSD; 8u/4u leaves at least 57 mV over
+*   VDSAT on both the MSB unit and its cascode at ss 0 C and 85 C, both ranges
 XPB VBC VBC VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-
-* estimated wiring
-CWP VBP VDD 200f
-CWC VBC VDD 100f
-CWG NG VSS 50f
 .ends odisyn_bias
