@@ -120,9 +120,11 @@ A larger latch for cells 3 to 18 (drivers, data stacks and `en` inverter three t
 | common-node dip of cell 18 at the full-scale step, ss_1v14_0c, high range | 77.7 mV | 106 mV | settle bench, extracted core |
 | settling, ss_1v14_0c, high range | 9.03 ns | 9.03 ns | settle bench, extracted core |
 | ramp transient iterations, first 400 ns | 4,350 | 4,693 | ramp deck, tt_1v20_27c |
-| peak residual at the major carry | 0.89 LSB | 0.44 LSB | glitch bench, extracted core |
+| glitch area at the major carry, both ranges, tt_1v20_27c and ss_1v14_0c | 0.126 LSB ns at most | 0.146 LSB ns at most | glitch bench, extracted core |
+| peak residual against the single pole, high range, tt_1v20_27c | 1.01 LSB | 0.46 LSB | glitch bench, extracted core |
+| peak residual against the single pole, low range, tt_1v20_27c | 4.05 LSB | 1.83 LSB | glitch bench, extracted core |
 
-The single size was kept. It meets the skew budget with 11 ps to spare, closes in half the time, costs 74 uW less, dips the common node 28 mV less and costs 8% fewer transient iterations a ramp. The two sizes halve the peak residual at the carry, but the glitch rows judge the signed area, which both meet with a wide margin. Neither size meets the plan's 50 mV budget for the common-node dip. The two-size figures are from the same bench on a copy of the tree with the large latch on cells 3 to 18, the dip and ramp figures from the settle and ramp runs recorded in Bench CPU time, and the peak residuals from the glitch bench on the extracted core as the review of the core's supply, the latch timing and the glitch bench records them (V1).
+The single size was kept. It meets the skew budget with 11 ps to spare, closes in half the time, costs 74 uW less, dips the common node 28 mV less and costs 8% fewer transient iterations a ramp. The two sizes halve the peak residual at the carry, because the unary gates then move within 5 ps of the binary ones, but the residual is a lobe of about 80 ps whose charge of opposite sign nearly cancels. The glitch rows judge the signed area, and the single size reads less at its worst than the two sizes, both under a tenth of the 2 LSB ns limit. Neither size meets the plan's 50 mV budget for the common-node dip. The two-size figures are from the same bench on a copy of the tree with the large latch on cells 3 to 18, the dip and ramp figures from the settle and ramp runs recorded in Bench CPU time, and the glitch figures from the runs recorded in Glitch at the major carry.
 
 ## Late data
 
