@@ -6,9 +6,19 @@ The sign-off judges inl_low and dnl_high on five mismatch samples a corner, seed
 signoff sim signoff/odisyn.toml linearity --samples 30 --seed 1 -j 4 --out build/mismatch
 ```
 
-Each corner gets 30 runs at the low range, judged on max abs INL, and 30 at the high range, judged on max abs DNL. The target passes no `--schematic`, so it simulates whatever the configuration holds. It was run twice, with the bias drawn one instance a unit (bias-mismatch.md) both times: first on the schematic core (255 unit instances with the wiring estimates), then on the C-only extraction of the drawn core, which the configuration now holds. The extraction draws other mismatch at the same seed, because it holds the dummies and every finger as devices of their own, so the two runs are two sets of 30 samples, not the same samples twice.
+Each corner gets 30 runs at the low range, judged on max abs INL, and 30 at the high range, judged on max abs DNL. The target passes no `--schematic`, so it simulates whatever the configuration holds. It was run on the schematic core (255 unit instances with the wiring estimates), on the C-only extraction of the drawn core, and on the extraction of all three drawn blocks, which the configuration now holds. The extraction draws other mismatch at the same seed, because it holds the dummies and every finger as devices of their own, so each run is a set of 30 samples of its own, not the same samples again.
 
-Extracted core with its supply mesh and the switching order of today (`make mismatch` at commit 719e37a, whole-code sweep, 1,258 s of wall time on eight cores shared with other runs):
+Extracted core, latch and bias, with one latch size and the switching order searched under the xy saddle too (`make mismatch` on the design of commit fddb908, with the whole sign-off run sharing the eight cores):
+
+| Corner | INL worst | INL mean | INL sigma | DNL worst | DNL mean | DNL sigma |
+|---|---|---|---|---|---|---|
+| tt_1v20_27c | 0.487 | 0.248 | 0.089 | 0.200 | 0.099 | 0.027 |
+| ss_1v14_0c | 0.513 | 0.261 | 0.094 | 0.210 | 0.103 | 0.028 |
+| ff_1v26_85c | 0.438 | 0.223 | 0.081 | 0.184 | 0.091 | 0.025 |
+
+The worst INL at every corner comes from seed 10030 and the worst DNL from seed 10009. The drawn bias adds its dummies and every finger to the extraction, which moves every later device's draw, so these are again other samples than those below at the same seeds. The worst INL, 0.513 LSB at ss_1v14_0c, lies near the 99th percentile of 0.50 LSB that the sizing Monte Carlo predicts there, and the means agree with its medians within 0.01 LSB.
+
+Extracted core with its supply mesh and the switching order of that time, the bias and the latches as schematics (`make mismatch` at commit 719e37a, whole-code sweep, 1,258 s of wall time on eight cores shared with other runs):
 
 | Corner | INL worst | INL mean | INL sigma | DNL worst | DNL mean | DNL sigma |
 |---|---|---|---|---|---|---|
@@ -36,7 +46,7 @@ Schematic core:
 | ss_1v14_0c | 0.435 | 0.267 | 0.088 | 0.501 | 0.185 | 0.113 | 0.034 | none |
 | ff_1v26_85c | 0.369 | 0.228 | 0.076 | none | 0.165 | 0.098 | 0.030 | none |
 
-All figures are in LSB, in both tables. INL is at the low range (limit 0.75 LSB) and DNL at the high range (limit 0.5 LSB). Every one of the 360 runs meets its limit.
+All figures are in LSB, in every table. INL is at the low range (limit 0.75 LSB) and DNL at the high range (limit 0.5 LSB). Every one of the 540 runs meets its limit.
 
 The predicted INL percentiles are those of `python3 sizing/montecarlo.py` (2,000 arrays, seed 1), with a unit sigma of 0.899% at tt and 0.945% at ss. Its medians, 0.243 and 0.254 LSB, agree with the simulated means of both runs. The script has no fast corner, where the unit's sigma is lower. It prints INL only, so the DNL percentile at tt was taken from the same array model with the extractor's DNL, the unit sigma of the high range (0.525%) and the same seed:
 
