@@ -595,26 +595,10 @@ def draw(place):
 
 def drops(drawing, net):
     """{sink node: volts} from the pin of net to every source that the drawing records on it."""
-    import numpy as np
-
     sinks = {node: current for node, (owner, _, current) in drawing.sinks.items() if owner == net}
     resistors = [(first, second, ohms) for first, second, ohms in drawing.resistors
                  if all(node.startswith(f"{net}_") or node in sinks for node in (first, second))]
-    pin = drawing.pins[net]
-    nodes = sorted({node for first, second, _ in resistors for node in (first, second)} - {pin})
-    index = {node: position for position, node in enumerate(nodes)}
-    conductance = np.zeros((len(nodes), len(nodes)))
-    for first, second, ohms in resistors:
-        for node, other in ((first, second), (second, first)):
-            if node in index:
-                conductance[index[node], index[node]] += 1 / ohms
-                if other in index:
-                    conductance[index[node], index[other]] -= 1 / ohms
-    drawn = np.zeros(len(nodes))
-    for node, current in sinks.items():
-        drawn[index[node]] = current
-    solved = np.linalg.solve(conductance, drawn)
-    return {node: float(solved[index[node]]) for node in sinks}
+    return CORE.solve(resistors, drawing.pins[net], sinks)
 
 
 def supply_figures(drawing, place):

@@ -500,14 +500,10 @@ def supply_netlist(drawing):
     return "\n".join(out) + "\n"
 
 
-def unit_drops(drawing=None, current=1.5e-6):
-    """{(column, row): volts} of VDD drop at every unit source, each unit drawing current."""
+def solve(resistors, pin, sinks):
+    """{node: volts} of drop from pin at every node of sinks, each drawing its current through the resistors."""
     import numpy as np
 
-    drawing = drawing or draw(placement())
-    resistors = [(first, second, ohms) for first, second, ohms in drawing.resistors
-                 if first.startswith(("VDD", "VS")) and second.startswith(("VDD", "VS"))]
-    pin = drawing.pins["VDD"]
     nodes = sorted({node for first, second, _ in resistors for node in (first, second)} - {pin})
     index = {node: position for position, node in enumerate(nodes)}
     conductance = np.zeros((len(nodes), len(nodes)))
@@ -518,10 +514,19 @@ def unit_drops(drawing=None, current=1.5e-6):
                 if other in index:
                     conductance[index[node], index[other]] -= 1 / ohms
     drawn = np.zeros(len(nodes))
-    for name in drawing.units:
-        drawn[index[name]] = current
-    drops = np.linalg.solve(conductance, drawn)
-    return {position: float(drops[index[name]]) for name, position in drawing.units.items()}
+    for node, current in sinks.items():
+        drawn[index[node]] = current
+    solved = np.linalg.solve(conductance, drawn)
+    return {node: float(solved[index[node]]) for node in sinks}
+
+
+def unit_drops(drawing=None, current=1.5e-6):
+    """{(column, row): volts} of VDD drop at every unit source, each unit drawing current."""
+    drawing = drawing or draw(placement())
+    resistors = [(first, second, ohms) for first, second, ohms in drawing.resistors
+                 if first.startswith(("VDD", "VS")) and second.startswith(("VDD", "VS"))]
+    drops = solve(resistors, drawing.pins["VDD"], {name: current for name in drawing.units})
+    return {position: drops[name] for name, position in drawing.units.items()}
 
 
 def write_png(drawing, place, path):

@@ -64,10 +64,6 @@ CUT = 0.19
 M2_AREA = 0.144
 
 
-def microns(value):
-    return f"{value:g}u"
-
-
 def schematic(name="odisyn_latch", path=SCHEMATIC):
     """{device: (drain, gate, source, bulk, model, w, l, ng)} of one subcircuit."""
     devices, inside = {}, False
@@ -119,7 +115,7 @@ class Latch:
         model, width, length, fingers = self.devices[name][4:]
         assert fingers == 1, (name, fingers)
         kind = "pmos" if model.endswith("pmos") else "nmos"
-        cell = core.pcell(kind, {"w": microns(width), "l": microns(length), "ng": "1"})
+        cell = core.pcell(kind, {"w": core.microns(width), "l": core.microns(length), "ng": "1"})
         if cell.name not in self.drawing.cells:
             self.drawing.cells[cell.name] = cell
             self.drawing.library.add(cell)
