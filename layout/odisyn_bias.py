@@ -619,22 +619,10 @@ def write_png(drawing, place, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    from matplotlib.collections import PolyCollection
 
-    colours = {NWELL: "#dddddd", CORE.ACTIV: "#3a9d23", POLY: "#d62728", METAL1: "#1f77b4", METAL2: "#9467bd",
-               METAL3: "#ff7f0e", METAL4: "#8c564b"}
-    flat = drawing.top.copy("flat").flatten()
     figure, (drawn, grid) = pyplot.subplots(1, 2, figsize=(10, 4.6), dpi=80, gridspec_kw={"width_ratios": [2.2, 1]})
-    for layer in colours:
-        shapes_drawn = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == layer]
-        drawn.add_collection(PolyCollection(shapes_drawn, facecolors=colours[layer], edgecolors="none",
-                                            alpha=1.0 if layer == NWELL else 0.55))
-    (x0, y0), (x1, y1) = flat.bounding_box()
-    drawn.set_xlim(x0, x1)
-    drawn.set_ylim(y0, y1)
-    drawn.set_aspect("equal")
-    drawn.set_xlabel("um")
-    drawn.set_title("odisyn_bias: mirror array, switches, master, cascode and diode")
+    layers = {layer: colour for layer, colour in CORE.LAYERS.items() if layer not in (CORE.METAL5, CORE.TOPMETAL1)}
+    CORE.plot_layers(drawn, drawing.top, layers, "odisyn_bias: mirror array, switches, master, cascode and diode")
 
     colour = {"XND": "#d62728", "XNB": "#1f77b4", "XNX": "#aec7e8", "XNC": "#2ca02c", "XNE": "#98df8a",
               "dummy": "white"}

@@ -529,26 +529,34 @@ def unit_drops(drawing=None, current=1.5e-6):
     return {position: drops[name] for name, position in drawing.units.items()}
 
 
+LAYERS = {NWELL: "#dddddd", ACTIV: "#3a9d23", POLY: "#d62728", METAL1: "#1f77b4", METAL2: "#9467bd",
+          METAL3: "#ff7f0e", METAL4: "#8c564b", METAL5: "#17becf", TOPMETAL1: "#bcbd22"}
+
+
+def plot_layers(axes, cell, colours, title):
+    """The shapes of cell flattened onto axes, one colour a layer in the order given, the well opaque."""
+    from matplotlib.collections import PolyCollection
+
+    flat = cell.copy("flat").flatten()
+    for layer, colour in colours.items():
+        shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
+                                           alpha=1.0 if layer == NWELL else 0.55))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(title)
+
+
 def write_png(drawing, place, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    from matplotlib.collections import PolyCollection
 
-    colours = {ACTIV: "#3a9d23", POLY: "#d62728", METAL1: "#1f77b4", METAL2: "#9467bd",
-               METAL3: "#ff7f0e", METAL4: "#8c564b", METAL5: "#17becf", TOPMETAL1: "#bcbd22", NWELL: "#dddddd"}
-    flat = drawing.top.copy("flat").flatten()
     figure, (drawn, grid) = pyplot.subplots(1, 2, figsize=(11, 5.0), dpi=90, gridspec_kw={"width_ratios": [1.45, 1]})
-    for layer in (NWELL, ACTIV, POLY, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1):
-        shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == layer]
-        drawn.add_collection(PolyCollection(shapes, facecolors=colours[layer], edgecolors="none",
-                                            alpha=1.0 if layer == NWELL else 0.55))
-    (x0, y0), (x1, y1) = flat.bounding_box()
-    drawn.set_xlim(x0, x1)
-    drawn.set_ylim(y0, y1)
-    drawn.set_aspect("equal")
-    drawn.set_xlabel("um")
-    drawn.set_title("odisyn_core, array, bus, switch strips and supply mesh")
+    plot_layers(drawn, drawing.top, LAYERS, "odisyn_core, array, bus, switch strips and supply mesh")
 
     palette = pyplot.get_cmap("tab20")
     for (column, row), cell in place.items():

@@ -521,23 +521,15 @@ def write_png(latch, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
-    from matplotlib.collections import PolyCollection
 
-    colours = {NWELL: "#dddddd", ACTIV: "#3a9d23", POLY: "#d62728", METAL1: "#1f77b4", METAL2: "#9467bd",
-               METAL3: "#ff7f0e"}
-    flat = latch.drawing.top.copy("flat").flatten()
     figure, axes = pyplot.subplots(figsize=(8.0, 2.6), dpi=90)
-    for layer, colour in colours.items():
-        shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
-                                           alpha=1.0 if layer == NWELL else 0.55))
+    layers = {layer: colour for layer, colour in core.LAYERS.items()
+              if layer in (NWELL, ACTIV, POLY, METAL1, METAL2, METAL3)}
+    core.plot_layers(axes, latch.drawing.top, layers, "odisyn_latch, core side on the left")
     for text in latch.drawing.top.labels:
         axes.text(*text.origin, text.text, fontsize=6, ha="center", va="center")
     axes.set_xlim(0, latch.width)
     axes.set_ylim(0, HEIGHT)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title("odisyn_latch, core side on the left")
     figure.tight_layout()
     figure.savefig(path)
 
