@@ -205,8 +205,8 @@ The specification stood whole when the drawn core, the model and the flow were r
      - 120 CPU minutes for the whole sign-off, an hour of wall time on a 2-core machine, before the latch and bias are extracted.
      - medium
      - The linearity sweep at whole codes, with a make-before-break drive that converges at every code, cuts the bench to about a fifth of its CPU; the whole sign-off is held to 120 CPU minutes (U2).
-     - ``.ci/run`` on a clean clone at commit 1601593: 35.6 minutes and about 184 CPU minutes of sign-off runs on a machine that runs the unchanged ramp 1.9 times slower than the one that measured 120; the same ramp costs 3% more with today's design (``doc/notes/bench-cpu.md``)
-     - open: not shown on the machine of the 120-minute figure
+     - ``.ci/run`` on a clean clone at commit 0342a47 with the core, latch and bias extracted: 15 min 8 s of wall time on 8 cores and 89.7 CPU minutes for every process, a ramp 57,896 transient iterations at tt_1v20_27c, high range (``doc/notes/bench-cpu.md``)
+     - fixed; a 2-core machine still needs about 45 minutes
    * - T11
      - ``make`` on a clean clone ran no ramp, because logic.mk was included above ``all`` and its first target became the default goal.
      - low
@@ -232,15 +232,15 @@ The plan's new parts (the supply mesh and its bench, the drawn latch and bias, t
    * - U1
      - Once the bias is drawn, its two circuit faults, which patch its schematic alone, change nothing that a bench simulates.
      - high
-     - The bias netlist and its layout written from one table of groups and units, and the faults patch that table.
-     - none yet; built with the drawn bias
-     - open
+     - The bias netlist and its layout written from one table of groups and units, and the faults patch that table and rebuild both views.
+     - faults range_switch_on and fault_circuit_model in ``signoff/odisyn.toml`` (fs_ratio at every corner, on the extracted bias) and again in ``signoff/odisyn_bias.toml`` (bias_ratio)
+     - fixed
    * - U2
      - 100 CPU minutes cannot hold with the latch and bias extracted and the new benches.
      - medium
-     - The budget is held at 120 CPU minutes, with the linearity sweep at whole codes as the first cut.
-     - as T10
-     - fixed for the drawn core; the latch and bias are not drawn yet
+     - The budget is the plan's 30 minutes of wall time on 8 cores, with the CPU and each ramp's transient iteration count recorded; the power bench averages four periods in place of fifty, and CI starts the four configurations side by side.
+     - ``.ci/run`` on a clean clone with every drawn block extracted (README, Results)
+     - fixed
    * - U3
      - A glitch bench that takes the signed area of I+ minus I- reads about 3.4 LSB ns for an ideal DAC, because the load filters the 2 LSB step.
      - medium
@@ -331,13 +331,9 @@ No row misses, but these budgets of the plan do, each with the row it serves met
      - every row at the crossings met; the switch stays saturated (headroom bench)
    * - common-node dip during a full-scale step
      - at most 50 mV
-     - 106 mV with the large latch
+     - 79 mV with one latch size, extracted blocks
      - settling at ss_1v14_0c, 9.03 ns against 15 ns (S5)
    * - output time constant per side
      - at most 1.15 ns
-     - 1.234 ns on the extracted core
+     - 1.231 ns on the extracted blocks
      - settling (S6)
-   * - power of one large latch with every line toggling
-     - 8 uW a latch
-     - 11.8 uW at tt_1v20_27c
-     - latches, drivers and logic within their 0.30 mW; power

@@ -26,56 +26,80 @@ odisyn is a signed-weight synapse current DAC for the analog multiply-accumulate
 
 ## Results
 
-The full characterisation is in the datasheet, `doc/datasheet.md`. The figures below come from the whole sign-off run `signoff run signoff/odisyn.toml` in `.ci/run` on a clean clone of commit 1601593, over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples (seeds 1 to 5) at each of the three corners on the linearity rows and three at tt_1v20_27c on the model row. In every bench that holds the core, the core is the C-only extraction of the drawn core (`build/layout/odisyn_core.gds`), while the bias generator, the 19 latches and the kit inverters on the decoded lines are schematics with the kit's junction estimates. The ramp, settle, glitch, rangestep and power benches run the latches. The linearity, fsratio, noise and model benches hold no latches, because a latch's loop stops a DC sweep: B sources drive each switch gate from the code through the on-resistance of the latch driver that holds it, making before breaking between codes. At the same mismatch seed the linearity bench and the ramp through the latches give the same INL within 0.001 LSB at the low range (`doc/notes/static-against-ramp.md`). The logic runs through d_cosim in the ramp, settle and glitch benches, and as the flow's routed gates in the kit's cells in the power bench.
+The full characterisation is in the datasheet, `doc/datasheet.md`. The figures below come from the whole sign-off run `signoff run signoff/odisyn.toml` in `.ci/run` on a clean clone of commit 0342a47, over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples (seeds 1 to 5) at each of the three corners on the linearity rows and three at tt_1v20_27c on the model row. Every bench simulates the C-only extraction of the three drawn blocks, the core (`build/layout/odisyn_core.gds`), the retiming latch (`build/layout/odisyn_latch.gds`, 19 instances) and the bias generator (`build/layout/odisyn_bias.gds`). The kit inverters that drive the decoded lines in the benches and the routed logic's kit cells are the kit's schematics with its junction estimates. The logic runs through d_cosim in the ramp, settle and glitch benches, and as the flow's routed gates in the kit's cells in the power bench.
+
+The linearity, fsratio, noise and model benches hold no latches, because a latch's loop stops a DC sweep. There, and only there, B sources stand in for the latches, an exception to the rule that no ideal source stands between the IP's analog blocks. Each drives a switch gate from the code through the on-resistance of the latch driver that holds it, making before breaking between codes. A latch holds its gates at the rails at DC, so the stand-in is exact where these rows are judged, and at the same mismatch seed the linearity bench and the ramp through the real latches give the same INL within 0.001 LSB at tt_1v20_27c, low range, and within 0.0016 LSB at ss_1v14_0c, high range, at every code (`doc/notes/static-against-ramp.md`).
 
 | Row | Limit | Figure | Where | From |
 |---|---|---|---|---|
-| function_tt, wrong codes of a ramp through the logic | 0 | 0 at both ranges | tt_1v20_27c | extracted core |
-| function, wrong codes of a ramp through the logic | 0 | 0 at both ranges | every corner | extracted core |
-| full_scale (the project's own row), I+ minus I- at codes 0 and 255 | 3% | 1.79% at most (380.3 to 388.3 uA and 95.3 to 97.3 uA) | every corner | extracted core |
-| inl_low, max abs INL, low range | 0.75 LSB | 0.119 to 0.480 LSB, 5 seeds at each of 3 corners | every corner | extracted core |
-| dnl_high, max abs DNL, high range | 0.5 LSB | 0.083 to 0.139 LSB, 5 seeds at each of 3 corners | every corner | extracted core |
-| fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner | extracted core |
-| settling to 0.5 LSB after a full-scale step, from the switching CLK edge, high range | 15 ns | 9.03 ns | ss_1v14_0c | extracted core |
-| range_change, full-scale error 1 us after RANGE moves | 0.5 LSB | below 0.025 LSB (printed 1.0e-6 LSB) | ss_1v14_0c | extracted core |
-| power, high range, 50 MS/s | 1.3 mW | 0.869 mW, of which 0.062 mW in the register and decoder | tt_1v20_27c | extracted core and routed logic gates |
-| model_agreement, largest INL difference of the model against the transistors at the same seed | 0.1 LSB | 0.0040 to 0.0044 LSB (low range), 0.0013 to 0.0015 LSB (high range), 3 samples each | tt_1v20_27c | model and extracted core |
+| function_tt, wrong codes of a ramp through the logic | 0 | 0 at both ranges | tt_1v20_27c | extracted |
+| function, wrong codes of a ramp through the logic | 0 | 0 at both ranges | every corner | extracted |
+| full_scale (the project's own row), I+ minus I- at codes 0 and 255 | 3% | 1.79% at most (380.3 to 388.3 uA and 95.26 to 97.34 uA) | every corner | extracted |
+| inl_low, max abs INL, low range | 0.75 LSB | 0.171 to 0.373 LSB, 5 seeds at each of 3 corners | every corner | extracted |
+| dnl_high, max abs DNL, high range | 0.5 LSB | 0.087 to 0.157 LSB, 5 seeds at each of 3 corners | every corner | extracted |
+| fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner | extracted |
+| settling to 0.5 LSB after a full-scale step, from the switching CLK edge, high range | 15 ns | 9.03 ns | ss_1v14_0c | extracted |
+| range_change, full-scale error 1 us after RANGE moves | 0.5 LSB | below 0.025 LSB (printed 1.9e-4 LSB) | ss_1v14_0c | extracted |
+| power, high range, 50 MS/s | 1.3 mW | 0.794 mW, of which 0.054 mW in the register and decoder | tt_1v20_27c | extracted blocks and routed logic gates |
+| model_agreement, largest INL difference of the model against the transistors at the same seed | 0.1 LSB | 0.0037 to 0.0041 LSB (low range), 0.0012 to 0.0018 LSB (high range), 3 samples each | tt_1v20_27c | model and extracted |
 | inl_yield (stretch), share of 200 model arrays with max abs INL at or below 0.5 LSB, high range | 99% | 100% | tt_1v20_27c | model |
 | logic_bench, failures of the self-checking testbench around the model | 0 | 0 | | model and RTL |
 | logic_reset, unknown outputs after reset before any clock | 0 | 0 in the RTL and 0 in the routed gates | | RTL and routed gates in Icarus |
-| flow_setup_slack, slow and fast corners, 5% derate | 0 ns | 8.449 ns | | routed logic |
-| flow_hold_slack, slow and fast corners, 5% derate, D no earlier than 200 ps after CLK | 0 ns | 0.096 ns | | routed logic |
+| flow_setup_slack, slow and fast corners, 5% derate | 0 ns | 8.511 ns | | routed logic |
+| flow_hold_slack, slow and fast corners, 5% derate, D no earlier than 200 ps after CLK | 0 ns | 0.073 ns | | routed logic |
 | flow_violations, routing and KLayout DRC | 0 | 0 | | routed logic |
-| supply_drop (the project's own row), VDD pin to a unit source, full scale, high range | 0.5 mV | 0.147 to 0.150 mV | every corner | drawn wiring with the schematic core |
-| supply_spread (the project's own row), spread of that drop over the 255 unit sources | 0.1 mV | 0.051 to 0.052 mV | every corner | drawn wiring with the schematic core |
-| output_drop (the project's own row), output pin to a switch drain, full scale | 2 mV | 0.63 to 0.64 mV | every corner | drawn wiring with the schematic core |
-| glitch_up (the project's own row), 127 to 128 against a single-pole step, magnitude, high range | 2 LSB ns | 0.082 LSB ns (tt_1v20_27c), 0.016 LSB ns (ss_1v14_0c) | tt_1v20_27c, ss_1v14_0c | extracted core |
-| glitch_down (the project's own row), 128 to 127 | 2 LSB ns | 0.075 and 0.012 LSB ns | tt_1v20_27c, ss_1v14_0c | extracted core |
+| supply_drop (the project's own row), VDD pin to a unit source, full scale, high range | 0.5 mV | 0.137 to 0.170 mV | every corner | drawn wiring with the schematic core |
+| supply_spread (the project's own row), spread of that drop over the 255 unit sources | 0.1 mV | 0.045 to 0.064 mV | every corner | drawn wiring with the schematic core |
+| output_drop (the project's own row), output pin to a switch drain, full scale | 2 mV | 0.59 to 0.73 mV | every corner | drawn wiring with the schematic core |
+| latch_skew (the project's own row), worst skew of one switch gate edge over the 19 cells | 50 ps | 39.4 ps | ss_1v14_0c | extracted latch |
+| latch_close (the project's own row), D arrival after CLK rises from which every latch holds | 100 ps, against the logic's 200 ps | 21.1 ps | ff_1v26_85c | extracted latch |
+| glitch_up (the project's own row), 127 to 128 against a single-pole step, magnitude | 2 LSB ns | 0.410 and 0.380 LSB ns (tt_1v20_27c, low and high range), 0.535 and 0.485 LSB ns (ss_1v14_0c) | tt_1v20_27c, ss_1v14_0c | extracted |
+| glitch_down (the project's own row), 128 to 127 | 2 LSB ns | 0.141 and 0.091 LSB ns (tt_1v20_27c), 0.366 and 0.246 LSB ns (ss_1v14_0c) | tt_1v20_27c, ss_1v14_0c | extracted |
 | core_area (reported, not binding) | none | 16,988 um2 (153.9 um by 110.4 um) | | drawn core |
 
-range_change is printed as 1.0e-6 LSB, which is below the simulator's resolution (a relative tolerance of 1e-4 on the full scale, 0.025 LSB), so the figure is a bound of 0.025 LSB. Settling is counted from the CLK falling edge that moves the switches. From the rising edge that samples the code, the output is within 0.5 LSB after 19.03 ns, half a cycle later.
+range_change is printed as 1.9e-4 LSB, which is below the simulator's resolution (a relative tolerance of 1e-4 on the full scale, 0.025 LSB), so the figure is a bound of 0.025 LSB. Settling is counted from the CLK falling edge that moves the switches. From the rising edge that samples the code, the output is within 0.5 LSB after 19.03 ns, half a cycle later. The settle bench fits the tail of the full-scale step at ss_1v14_0c, high range, with an output time constant of 1.231 ns and a delay of 0.509 ns from the CLK falling edge to 2% of the step. The model keeps the 1.203 ns and 0.508 ns of the first drawn core, which it takes as constants.
 
-The supply rows are judged on the schematic core with every unit source and switch drain on the resistor network of its drawn wiring, because the C-only extraction holds no wiring resistance (`doc/notes/supply-network.md`). The drops alone cause 0.0007 LSB of INL and 0.0007 LSB of DNL at the high range, beside the 0.083 to 0.139 LSB of DNL and 0.101 to 0.258 LSB of INL that mismatch causes in the extracted core, and lower the full scale by 0.10%. The first drawing, fed through one 0.3 um Metal2 line, lost 3.8% of full scale and 0.31 LSB of INL to its drops.
+The supply rows are judged on the schematic core with every unit source and switch drain on the resistor network of its drawn wiring, because the C-only extraction holds no wiring resistance (`doc/notes/supply-network.md`). The network takes the sheet and cut resistances of the kit's high-resistance extraction set, and each metal segment the temperature coefficient of its metal's sheet resistance from the SG13G2 Process Specification (section 2.13, 3,400 to 3,700 ppm/K) about 27 C, so the drop is largest at ff_1v26_85c. The cuts keep their resistance at every temperature, because the specification gives them no coefficient. The drops alone cause less than 0.001 LSB of INL and DNL at the high range.
 
-The drawn core has its own configuration, `signoff/odisyn_core.toml`, which ends in SIGNOFF PASS: zero errors in the kit's KLayout DRC deck, an LVS match against `spice/odisyn_core.spice`, and its one row, the full-scale ratio of the extracted core with the schematic bias, 3.989 to 3.994 over the three corners. Four faults are planted, each a patch that the sign-off applies to a copy of the project: every unit's drain on the first track of its row, caught by LVS; a range switch of the bias tied on, caught by fs_ratio at every corner; one of the 12 always-on mirror units wired to the switched group, which lowers every low-range cell current of the model by a twelfth and is caught by fs_ratio at every corner; and the decoder's column thermometer compared with >= in place of >, caught by the logic testbench.
+The glitch rows read 0.09 to 0.54 LSB ns, against 0.03 to 0.13 LSB ns with the latch as a schematic. In the extraction of the drawn latch SWN falls about 10 ps before SWP and rises about 10 ps after it, so the two sides of a cell no longer move together (`doc/notes/glitch.md`). Every row keeps a margin of more than three times.
 
-The sign-off leaves antenna rules unjudged, so `make antenna` runs the kit's KLayout antenna deck on every drawn block and fails on any result or on a report that cannot be read; `.ci/run` runs it, and it finds no result on the core (`doc/notes/antenna.md`). The routed logic's KLayout DRC also reports 15 results of the die-level density and coverage rules (global density of Activ, GatPoly, Metal1 to Metal5 and TopMetal, and coverage over 800 um by 800 um windows). A 115 um block cannot meet them alone, so they are left to the fill of the die that holds the block, as the sign-off itself leaves density unjudged for a block that is not a finished tile. `flow/run.py` prints them as density_violations, which no row judges (`doc/notes/logic-flow.md`).
+Each drawn block has its own configuration, and each ends in SIGNOFF PASS with zero errors in the kit's KLayout DRC deck, an LVS match against its schematic, and one row on the block alone:
 
-The settle bench fits the tail of the full-scale step at ss_1v14_0c, high range. In the whole run it read an output time constant of 1.234 ns, a delay of 0.505 ns from the CLK falling edge to 2% of the step, and settling to 0.5 LSB in 9.03 ns. The model keeps the 1.203 ns and 0.508 ns of the first drawn core, which it takes as constants.
+| Configuration | Block | Row | Figure | Area |
+|---|---|---|---|---|
+| `signoff/odisyn_core.toml` | odisyn_core | core_fs_ratio, the extracted core with the schematic bias, 3.92 to 4.08 | 3.989 to 3.994 | 16,988 um2 |
+| `signoff/odisyn_latch.toml` | odisyn_latch | latch_skew on the extracted latch at ss_1v14_0c, 50 ps | 39.4 ps | 105.0 um2 (20.2 um by 5.2 um) |
+| `signoff/odisyn_bias.toml` | odisyn_bias | bias_ratio, the high-to-low ratio of a 16-unit replica cell on the extracted bias, 3.92 to 4.08 | 3.990 to 3.995 | 13,352 um2 (156.0 um by 85.6 um) |
 
-The fs_ratio and full_scale rows are judged without mismatch. Over mismatch the bias moves the current of every cell together, which the endpoint fit of the INL rows takes out, but the full scale and the ratio move with it. Ten mismatch samples a corner of `signoff sim signoff/odisyn.toml fsratio --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 10` gave, on the extracted core at commit 31da51e:
+Seven faults are planted, each a patch that the sign-off applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| unit_on_first_track | every unit's drain via on the first track of its row in the core's layout script | LVS of the core |
+| bias_unit_on_fixed_line | one switched mirror unit's drain on the fixed group's track in the bias's layout script | LVS of the bias |
+| range_switch_on | a range switch of the bias with its gate on VDD, in the bias's table, both views rebuilt | fs_ratio at every corner, and bias_ratio |
+| fault_circuit_model (mirror_unit_switched) | one of the 12 always-on mirror units wired to the switched group, in the bias's table, both views rebuilt; every low-range cell current of the model falls by a twelfth | fs_ratio at every corner, and bias_ratio |
+| fault_logic (column_compare) | the decoder's column thermometer compared with >= in place of > | the logic testbench |
+
+The two bias table faults are planted once in `signoff/odisyn.toml` and once more in `signoff/odisyn_bias.toml`, so the seven entries hold five slips.
+
+The sign-off leaves antenna rules unjudged, so `make antenna` runs the kit's KLayout antenna deck on every drawn block (core, latch and bias) and fails on any result or on a report that cannot be read; `.ci/run` runs it, and it finds no result (`doc/notes/antenna.md`). The routed logic's KLayout DRC also reports 15 results of the die-level density and coverage rules (global density of Activ, GatPoly, Metal1 to Metal5 and TopMetal, and coverage over 800 um by 800 um windows). A 115 um block cannot meet them alone, so they are left to the fill of the die that holds the block, as the sign-off itself leaves density unjudged for a block that is not a finished tile. `flow/run.py` prints them as density_violations, which no row judges (`doc/notes/logic-flow.md`).
+
+The fs_ratio and full_scale rows are judged without mismatch. Over mismatch the bias moves the current of every cell together, which the endpoint fit of the INL rows takes out, but the full scale and the ratio move with it. Ten mismatch samples a corner of `signoff sim signoff/odisyn.toml fsratio --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 10` gave, on the extracted blocks at commit fddb908:
 
 | Corner | Full scale, high range | Full scale, low range | Ratio |
 |---|---|---|---|
-| tt_1v20_27c | 376.0 to 389.8 uA | 94.22 to 97.54 uA | 3.960 to 4.016 |
-| ss_1v14_0c | 371.8 to 386.7 uA | 93.21 to 96.82 uA | 3.956 to 4.016 |
-| ff_1v26_85c | 381.6 to 393.4 uA | 95.72 to 98.51 uA | 3.961 to 4.007 |
+| tt_1v20_27c | 377.1 to 390.0 uA | 95.12 to 97.88 uA | 3.961 to 4.019 |
+| ss_1v14_0c | 373.0 to 386.9 uA | 94.18 to 97.17 uA | 3.957 to 4.019 |
+| ff_1v26_85c | 382.6 to 393.5 uA | 96.49 to 98.82 uA | 3.962 to 4.011 |
 
-The sigma of the high-range full scale is 0.89% and that of the ratio 0.020 over 50 samples at tt_1v20_27c on the schematic core (`doc/notes/bias-mismatch.md`). The linearity bench over 30 mismatch samples a corner on seeds that CI does not draw (`make mismatch` at commit 719e37a) gave a worst INL of 0.431 LSB (low range, ss_1v14_0c) and a worst DNL of 0.180 LSB (high range) on the extracted core, as `doc/notes/mismatch.md` records with the mean and sigma of each corner. The shortest bench of each block met every row at the four crossings of the supply and temperature ranges with the process corners on the core as first drawn, with one latch size (`make crossings` at commit c31e955, `doc/notes/crossings.md`); they have not been rerun on the redrawn core and the two latch sizes.
+The sigma of the high-range full scale is 0.89% and that of the ratio 0.020 over 50 samples at tt_1v20_27c on the schematic core with the bias drawn one instance a unit (`doc/notes/bias-mismatch.md`).
 
-`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit 1601593) built everything, passed 132 tests and ended in SIGNOFF PASS on both `signoff/odisyn.toml` and `signoff/odisyn_core.toml`, with the figures of the table above, in 35 min 35 s on the 8-core machine. Its sign-off runs added up to about 184 CPU minutes. That misses the aims of 30 minutes and 120 CPU minutes on this machine, which runs the unchanged ramp of the design before this release in 1,157 s against 605 s on the machine that set those aims, while the design of today costs 3% more a ramp (`doc/notes/bench-cpu.md`).
+The linearity bench over 30 mismatch samples a corner on seeds that CI does not draw (`make mismatch` at commit fddb908) gave a worst INL of 0.513 LSB (low range) and a worst DNL of 0.210 LSB (high range) on the extracted blocks, as `doc/notes/mismatch.md` records with the mean and sigma of each corner. The shortest bench of each block met every row at the four crossings of the supply and temperature ranges with the process corners (`make crossings` at commit fddb908, `doc/notes/crossings.md`).
 
-The ramp at tt_1v20_27c on the extracted core, read at the end of each code's cycle, is plotted below (`make`, commit 1601593). Its INL without mismatch stays within 0.002 LSB.
+`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit 0342a47) built everything, passed 154 tests and ended in SIGNOFF PASS on all four configurations, with the figures of the tables above, in 15 min 8 s on the 8-core machine, against the aim of 30 minutes. The four sign-off runs, started side by side, took 687 s of wall time, and the CPU of every process that CI waited for added up to 89.7 CPU minutes (88.7 user and 1.1 system). Each ramp took 56,551 to 57,909 transient iterations, a count that does not depend on the machine, against 65,127 at tt_1v20_27c, high range, with the two latch sizes and the schematic bias. The longest ramp took 627 s there, and a machine of the same kind that runs the kit's MOS model at half the speed would take about twice as long for each run (`doc/notes/bench-cpu.md`).
+
+The ramp at tt_1v20_27c, read at the end of each code's cycle, is plotted below (`make`, commit fddb908). Its INL without mismatch stays within 0.002 LSB.
 
 ![Ramp at the high range, tt_1v20_27c](doc/ramp_high_tt.png)
 
@@ -83,20 +107,37 @@ The low range is in `doc/ramp_low_tt.png`.
 
 ## Layout
 
-`layout/odisyn_core.py` draws odisyn_core with gdstk from the kit's PCells, which KLayout writes one call at a time (`layout/pcell.py`). The 255 units and one spare fill a 16 by 16 grid inside a ring of 68 dummy units, all in one orientation, at a pitch of 6.0 um by 5.2 um. Each unary cell is split into four groups of four units, one in each quadrant and mirrored about both centre lines. Cell 0 and the spare sit on one diagonal of the centre and two units of cell 3 on the other, and the other binary units are spread over the array about its centre. The grouping and the thermometer order are searched on every build for the lowest INL and DNL under linear, bowl, bow and saddle gradients, with at most six cells in a row (`layout/placement.py`). Every row has an NWell tie below it and its VBP rail above it, and six Metal2 tracks over the drains carry the row's cell nets to a bus of 19 lines beside the array, with pieces on VDD where no cell's track runs, so every unit has the same metal over its channel. Each cell's cascode and switch pair sit in a strip of their own beside the bus, and the switch gate lines never cross the array. Dummies have gate, source and drain on VDD.
+Each drawn block has a short gdstk script that places and wires the kit's PCells, which KLayout writes one call at a time (`layout/pcell.py`). The three blocks are drawn apart, and their assembly into one macro is not drawn yet.
+
+`layout/odisyn_core.py` draws odisyn_core. The 255 units and one spare fill a 16 by 16 grid inside a ring of 68 dummy units, all in one orientation, at a pitch of 6.0 um by 5.2 um. Each unary cell is split into four groups of four units, one in each quadrant and mirrored about both centre lines. Cell 0 and the spare sit on one diagonal of the centre and two units of cell 3 on the other, and the other binary units are spread over the array about its centre. The grouping and the thermometer order are searched on every build for the lowest INL and DNL under linear, bowl, bow, saddle and xy saddle gradients, with at most six cells in a row (`layout/placement.py`). Every row has an NWell tie below it and its VBP rail above it, and six Metal2 tracks over the drains carry the row's cell nets to a bus of 19 lines beside the array, with pieces on VDD where no cell's track runs, so every unit has the same metal over its channel. Each cell's cascode and switch pair sit in a strip of their own beside the bus, and the switch gate lines never cross the array. Dummies have gate, source and drain on VDD.
 
 VDD reaches every tie band from a Metal4 strap over it, joined to the band at every column boundary. Metal5 lines at the column boundaries cross every strap and end on a TopMetal1 frame round the core, which carries the VDD pin and also feeds both ends of every strap. IOUTP and IOUTN are Metal3 lines as wide as their switches, and a substrate ring on VSS surrounds the NWell. The layout script records this wiring as it draws it and writes it as resistors with the sheet and cut resistances of the kit's extraction rules (`build/layout/odisyn_core_supply.spice`), which the supply bench solves with the units at their bias.
 
 ![The drawn core and its placement](doc/odisyn_core_layout.png)
 
-A gradient of 1% across the array would cause this INL and DNL, the worst over linear, bowl, bow, saddle and supply-drop shapes (`make gradient`, `doc/notes/switching-order.md`):
+A gradient of 1% across the array would cause this INL and DNL, the worst over linear, bowl, bow, saddle, xy saddle and supply-drop shapes, and over bows and saddles turned to angles that the search never saw (`make gradient`, `doc/notes/switching-order.md`):
 
 | Placement | Worst INL | Worst DNL |
 |---|---|---|
 | drawn | 0.033 LSB | 0.035 LSB |
 | row by row | 0.677 LSB | 0.319 LSB |
 
-The core is 153.9 um by 110.4 um (16,988 um2). The extraction holds every finger as a device of its own, 835 devices against the schematic's 313, so the transient benches cost more CPU on the drawn core (`doc/notes/layout.md`, `doc/notes/bench-cpu.md`).
+`layout/odisyn_latch.py` draws odisyn_latch once, 20.2 um by 5.2 um, at the pitch of the core's switch strips, so that 19 latches stack into a column beside the strips with SWP and SWN on the edge that faces them and D, CLK and RST_N on the other. Its 28 devices lie in four lanes with NMOS and PMOS paired across a gap, so each inverter shares one poly gate and one drain bridge, and a substrate tie runs along the bottom under VSS and an NWell tie along the top under VDD (`doc/notes/latch-layout.md`).
+
+![The drawn latch](doc/odisyn_latch_layout.png)
+
+`layout/odisyn_bias.py` draws odisyn_bias from the same table of groups and units from which `spice/odisyn_bias.py` writes its netlist, so a planted slip in the table reaches both views. The 61 NMOS mirror units with their cascodes fill a 7 by 9 grid inside a ring of dummies, each group made of pairs of tiles mirrored through the centre, so that no linear gradient moves the 12:5 or 48:12 ratio. The 64-unit PMOS master sits on the core's own unit tile in an 8 by 8 block inside 36 dummies, with its cascode and the VBC diode below it (`doc/notes/bias-layout.md`). A 1% gradient across the mirror array moves the two ratios by this much at worst, the worst over linear shapes in 72 directions, a bowl, two bows and a saddle (`make gradient`):
+
+| Placement | 12:5 | 48:12 |
+|---|---|---|
+| drawn | 0.047% | 0.042% |
+| row by row | 0.438% | 0.322% |
+
+The bias's own supply wiring, solved as resistors in the same way at the high range, leaves at most 0.13 mV on VSS at the mirror units and 0.21 mV on VDD at the master's units, which moves the ratios by less than 0.005%.
+
+![The drawn bias](doc/odisyn_bias_layout.png)
+
+The extraction holds every finger as a device of its own, 835 devices in the core, 28 in each latch and 455 in the bias, the bias's with 124 dummy fingers (`doc/notes/layout.md`, `doc/notes/bench-cpu.md`).
 
 ## Tools
 
@@ -108,33 +149,33 @@ It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, V
 
 | Command | Does |
 |---|---|
-| `make build` | installs the pinned Python packages, builds the logic's d_cosim library from the SystemVerilog, writes the core netlist and the sizing tables from their generators, draws the core with its supply network, and runs the logic through the OpenROAD flow (`make flow`) into `build/flow`, with its routed netlist in SPICE |
-| `make test` | the project's tests (pytest): the INL/DNL extractor, the logic under d_cosim, the model and its bench's arithmetic, the gate netlist converter, the datasheet's plot script, the wiring's resistor writer and the supply bench's arithmetic, the glitch arithmetic, the gradient script and the antenna check |
+| `make build` | installs the pinned Python packages, builds the logic's d_cosim library from the SystemVerilog, writes the core and bias netlists and the sizing tables from their generators, draws the core with its supply network, the latch and the bias, and runs the logic through the OpenROAD flow (`make flow`) into `build/flow`, with its routed netlist in SPICE |
+| `make test` | the project's tests (pytest): the INL/DNL extractor, the logic under d_cosim, the model and its bench's arithmetic, the gate netlist converter, the datasheet's plot script, the wiring's resistor writer and the supply bench's arithmetic, the glitch arithmetic, the gradient scripts of the core and the bias, and the antenna check |
 | `make` | the ramp at tt_1v20_27c at both ranges, then `doc/ramp_high_tt.png` and `doc/ramp_low_tt.png` |
-| `make layout` | `build/layout/odisyn_core.gds`, its supply network `build/layout/odisyn_core_supply.spice` and `doc/odisyn_core_layout.png` |
+| `make layout` | `build/layout/odisyn_core.gds` with its supply network `build/layout/odisyn_core_supply.spice`, `build/layout/odisyn_latch.gds`, `build/layout/odisyn_bias.gds`, and their plots `doc/odisyn_core_layout.png`, `doc/odisyn_latch_layout.png` and `doc/odisyn_bias_layout.png` |
 | `make antenna` | the kit's KLayout antenna deck on the GDS of every drawn block, failing on any result or on a report that cannot be read |
-| `make gradient` | the INL and DNL that gradients across the array cause, for the drawn placement and a row-by-row one |
+| `make gradient` | the INL and DNL that gradients across the core's array cause, and the ratio errors that they cause across the bias's mirror array, for the drawn placements and row-by-row ones |
 | `make sizing` | the unit sizing bound and the Monte Carlo of the array |
 | `make mismatch` | the linearity bench with 30 mismatch samples a corner, outside CI |
 | `make crossings` | the shortest bench of each block at the four crossings of the supply and temperature ranges, outside CI |
 | `make headroom`, `make resetlatch` | the design checks that no row uses |
 | `make datasheet-plots` | the plots of `doc/datasheet.md`, from the whole sign-off run and `make mismatch` |
-| `.ci/run` | everything above that CI needs, then `signoff run` on each configuration in `signoff/` |
+| `.ci/run` | everything above that CI needs, then `signoff run` on each configuration in `signoff/`, all four side by side, and the wall time, the CPU and each ramp's transient iterations |
 
 ## Design
 
 | Block | File | Contents |
 |---|---|---|
 | odisyn_logic | `rtl/odisyn_logic.sv` | 8-bit input register and 2+2 row-column thermometer decoder; run in ngspice through d_cosim and Verilator (`rtl/odisyn_logic_cosim.sv`, `spice/odisyn_logic_cosim.spice`) in the ramp, settle and glitch benches, and as its routed gate netlist in the kit's cells in the power bench |
-| odisyn_latch, odisyn_latch_large | `spice/odisyn_latch.spice` | make-before-break retiming latch with its switch drivers, in two sizes: odisyn_latch for cells 0 to 2, odisyn_latch_large for cells 3 to 18 |
+| odisyn_latch | `spice/odisyn_latch.spice`; drawn by `layout/odisyn_latch.py` | make-before-break retiming latch with its switch drivers, one size for all 19 cells |
 | odisyn_core | `spice/odisyn_core.spice`, written by `spice/odisyn_core.py`; drawn by `layout/odisyn_core.py` | 255 unit sources as separate instances and a spare, 19 cascodes, 19 switch pairs |
-| odisyn_bias | `spice/odisyn_bias.spice` | cascoded NMOS mirror from IREF whose ratio 48:12 RANGE switches in the drains, cascoded PMOS master of 64 units (VBP), VBC diode with a current that RANGE switches too; every group drawn one instance a unit |
-| odisyn | `spice/odisyn.spice` | top level joining the three analog blocks |
+| odisyn_bias | `spice/odisyn_bias.spice`, written by `spice/odisyn_bias.py`; drawn by `layout/odisyn_bias.py` from the same table | cascoded NMOS mirror from IREF whose ratio 48:12 RANGE switches in the drains, cascoded PMOS master of 64 units (VBP), VBC diode with a current that RANGE switches too; every unit an instance of its own |
+| odisyn | `spice/odisyn.spice` | top level joining the three analog blocks, with an estimate of 4 fF for each switch gate line between a latch and the core, which no block's extraction holds |
 | odisyn_model | `rtl/odisyn_model.sv` | real-number model of the whole DAC for Icarus Verilog, fed from the transistors by the model bench |
 | flow | `flow/` | OpenROAD flow of odisyn_logic for the ihp-sg13g2 platform, its constraints and its sign-off timing (`doc/notes/logic-flow.md`) |
 
 The unit source is 2.5u/4.5u. At the low range, where its gm/ID is highest, it gives sigma(I)/I of 0.899% at tt_1v20_27c and 0.945% at ss_1v14_0c against bounds of 0.91% and 1.0%, and its VDSAT at the high range is 0.22 V at ss_1v14_0c against 0.24 V (`python3 sizing/unit.py`, from the tables of `python3 sizing/tables.py`). A Monte Carlo of 2,000 arrays with that unit puts the 99th percentile of max abs INL at 0.47 LSB at tt and 0.50 LSB at ss, low range (`python3 sizing/montecarlo.py`).
 
-The retiming latch comes in two sizes, odisyn_latch for cells 0 to 2 and odisyn_latch_large, with drivers, data stacks and enable inverter three to four times wider, for cell 3 and the unary cells. Loaded with each cell's own switch and gate line, the switch gates of the 19 cells move between 229 and 274 ps after CLK falls at ss_1v14_0c, a spread of 45 ps against 50 ps. The latches close at most 57 ps after CLK rises at ff_1v26_85c (77 ps at ss_1v14_0c), against the logic's 222 ps from CLK to its output bridge (`signoff sim signoff/odisyn.toml latch --corner CORNER` at commit 95e1f4b, as recorded in `doc/notes/latch.md`, and `benches/logic_cosim.sp` through `make test`). The gates cross at 0.22 V or lower, so both switches conduct during a change.
+One retiming latch size drives all 19 cells. Loaded with each cell's own switch and gate line, the extracted latch moves each switch gate edge within 39.4 ps over the 19 cells at ss_1v14_0c, the rising edges spreading most, and closes at most 21.1 ps after CLK rises at ff_1v26_85c, against the logic's fastest CLK-to-D of at least 200 ps that the flow holds (the latch bench in the whole run). A larger latch for cells 3 to 18 was chosen on a figure that mixed each cell's designed overlap into its skew, and was dropped again: it cost 74 uW, 28 mV more common-node dip and 8% more ramp iterations for a skew that one size meets (`doc/notes/latch.md`).
 
 INL and DNL are taken on I+ minus I- with an endpoint fit, in the LSB of the endpoint swing divided by 510 (`tools/linearity.py`). The design review and its findings are in `doc/design_review.rst`, and the design failures met on the way in `doc/notes/`.

@@ -1,5 +1,29 @@
 # Bench CPU time
 
+## With the core, latch and bias extracted
+
+`.ci/run` on a clean clone with an empty HOME at commit 0342a47, with every bench on the extraction of the three drawn blocks and the four configurations started side by side, took 15 min 8 s of wall time on the 8-core machine, of which 687 s were the sign-off. The CPU of every process that it waited for (bash's `times`, which `.ci/run` prints) added up to 88.7 minutes of user time and 1.1 minutes of system time, the build, the tests and the four sign-off runs together. The longest run of each bench in that run, from its deck to its last output file, with eight runs at a time:
+
+| Bench | Longest run | minutes |
+|---|---|---|
+| ramp | 627 s | 70 |
+| settle | 144 s | 18 |
+| power | 76 s | 10 |
+| modelyield | 55 s | 8 |
+| flow | 53 s | 5 |
+| glitch | 44 s | 8 |
+| model | 33 s | 6 |
+| rangestep | 32 s | 4 |
+| linearity | 25 s | 7 |
+| latch | 22 s | 4 |
+| logic | 21 s | 3 |
+| supply | 15 s | 3 |
+| fsratio | 14 s | 2 |
+
+Every `minutes` is at least three times its longest run on a machine that runs the kit's MOS model at half this speed, as the one in The ramp on this machine below did.
+
+The ramps took 56,551 to 57,909 transient iterations (57,896 at tt_1v20_27c, high range), against 65,127 for the same ramp with the two latch sizes and the schematic bias, a count that does not depend on the machine. One latch size saved the 8% that the large latch had cost, and the extracted latch and bias added nothing measurable to the count. The power bench's four periods (Power averaging window) took it from about 620 s to 76 s.
+
 Each figure is the wall time of one run on one thread, from its deck file (or command) to its last output file, on the 8-core machine with eight runs at a time. The rows come from `.ci/run` on a clean clone with an empty HOME at commit d1525ee, whose sign-off of `signoff/odisyn.toml` ran every bench that a row uses, with the extracted core in every bench. The benches that no row runs were measured earlier, eight runs at a time, by `signoff sim signoff/odisyn.toml latch --corner tt_1v20_27c,ss_1v14_0c,ff_1v26_85c --samples 0`, `resetlatch --corner ss_1v14_0c,ff_1v26_85c --at range_high=1 --samples 0` and `headroom --corner ss_1v14_0c --schematic --at range_high=0,1 --samples 0`, and the noise bench six runs at a time. Each bench's `minutes` in `signoff/odisyn.toml` is at least three times its longest run here, because it only guards against a hung run and a second machine of the same kind ran the ramp 30% slower.
 
 | Bench | Plan's CPU budget | Measured, longest run | Runs | minutes |

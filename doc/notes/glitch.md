@@ -71,6 +71,21 @@ With odisyn_latch on cells 0 to 2 and odisyn_latch_large on cells 3 to 18 (commi
 
 The large latch brought the unary gates within 3 to 5 ps of the binary ones at tt_1v20_27c, low range, and halved the peak residual at both ranges and corners against either reference. Its areas were smaller at tt_1v20_27c and at the high range, and larger at ss_1v14_0c, low range, where they reached 0.146 LSB ns against 0.080. Both versions stay under a tenth of the limit. With the two latch sizes, every area is within 0.002 LSB ns of the same run on the core drawn before the xy saddle joined the placement search.
 
+## With the latch and bias drawn
+
+In the whole sign-off run on the design of commit fddb908 every bench simulates the extracted latch and bias as well as the core, and the areas rose:
+
+| Figure | tt_1v20_27c, low | ss_1v14_0c, low | tt_1v20_27c, high | ss_1v14_0c, high |
+|---|---|---|---|---|
+| glitch_up_lsb_ns | -0.410 | -0.535 | -0.380 | -0.485 |
+| glitch_down_lsb_ns | -0.141 | -0.366 | -0.091 | -0.246 |
+| residual_up_lsb | 5.90 | 6.04 | 1.41 | 1.41 |
+| residual_down_lsb | 1.71 | 1.48 | 0.32 | 0.32 |
+| glitch_up_shape_lsb_ns | -0.404 | -0.529 | -0.381 | -0.486 |
+| glitch_down_shape_lsb_ns | -0.146 | -0.372 | -0.090 | -0.245 |
+
+Two copies of the tree, each with one of the two new layout keys taken out, ran the glitch bench at tt_1v20_27c, high range (`signoff sim signoff/odisyn.toml glitch --corner tt_1v20_27c --at range_high=1`). With the latch as a schematic and the bias extracted, glitch_up read 0.118 LSB ns and glitch_down 0.105 LSB ns, as before. With the bias as a schematic and the latch extracted, they read 0.380 and 0.091 LSB ns, as in the whole run, so the drawn latch moves the areas. In its extraction SWN falls about 10 ps before SWP and rises about 10 ps after it at ss_1v14_0c (`doc/notes/latch-layout.md`), so the two switches of a cell no longer change over together. Both directions now read negative, the 127 to 128 step more so, and every area keeps more than three times its margin to the 2 LSB ns limit. Balancing the two gate lines inside the latch is left open.
+
 ## Accuracy and cost
 
 The glitch is small against the areas of the steps themselves, so the run is set by its accuracy. On the design with one latch size at ss_1v14_0c, with the waveform as ngspice wrote it, on the shared machine:

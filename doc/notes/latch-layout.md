@@ -85,6 +85,8 @@ Gate delays after CLK falls, in ps:
 
 The drawing moves every gate by less than 10 ps. SWN falls 8 to 10 ps earlier and rises 7 ps later than in the schematic, and SWP moves by 3.5 ps at most. The overlap within a cell grows by 3.5 to 7.7 ps, and the gates of each cell cross 18 to 36 mV lower. The worst skew over the cells is unchanged to 0.02 ps, as one drawn latch drives every cell, while the skews of the two falling edges grow by 1.4 and 1.7 ps. The extraction holds wiring capacitance only, and its junction areas are those of the drawn diffusions, where the schematic has the kit's estimate.
 
+The SWN gate of the drawing falls about 10 ps ahead of SWP and rises about 10 ps after it, where the schematic moves the two together within 1 ps. That asymmetry raised the glitch areas at the major carry to 0.09 to 0.54 LSB ns, against 0.03 to 0.13 LSB ns with the latch as a schematic (`doc/notes/glitch.md`), inside the 2 LSB ns of the glitch rows. Its source inside the cell, the different wiring of the n and p paths, was not traced to one net.
+
 The same pair of runs at ff_1v26_85c (`--corner ff_1v26_85c`, into `build/latch_extracted_ff` and `build/latch_schematic_ff`) gave a skew of 25.63 ps drawn against 25.68 ps, a close time of 20.99 ps against 23.03 ps, and a crossing of 0.217 V against 0.244 V. The corner tt_1v20_27c was not run.
 
 ## Failures on the way
