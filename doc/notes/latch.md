@@ -105,7 +105,7 @@ Gate delays of each cell at ss_1v14_0c, in ps:
 | 3 | 240.1 | 285.3 | 241.1 | 284.4 | 45.2 | 43.3 | 0.231 V |
 | 4 to 18 | 250.0 | 305.3 | 251.0 | 304.5 | 55.3 | 53.5 | 0.255 V |
 
-The rising gates spread most, because the driver's pull-up is the weaker side and the load grows from cell 0 to the unary cells. The falling gates, which turn the switches on, spread by 21 ps. Every latch closes within 49 ps of CLK rising at ss_1v14_0c and 23 ps at ff_1v26_85c, against the logic's fastest CLK-to-D of at least 200 ps that the flow holds.
+The drawn latch's extraction moves every gate by less than 10 ps and leaves the worst skew at 39.4 ps (`doc/notes/latch-layout.md`), and the whole run judges latch_skew and latch_close on it. The rising gates spread most, because the driver's pull-up is the weaker side and the load grows from cell 0 to the unary cells. The falling gates, which turn the switches on, spread by 21 ps. Every latch closes within 49 ps of CLK rising at ss_1v14_0c and 23 ps at ff_1v26_85c, against the logic's fastest CLK-to-D of at least 200 ps that the flow holds.
 
 ## One size or two
 
