@@ -138,6 +138,7 @@ class Drawing:
         self.cells = {}
         self.ohms = ohms or resistances()
         self.resistors = []
+        self.metals = []
         self.units = {}
         self.pins = {}
 
@@ -146,8 +147,9 @@ class Drawing:
     def node(self, net, layer, x, y):
         return f"{net}_{NAMES[layer]}_{x:.3f}_{y:.3f}".replace("-", "m").replace(".", "p")
 
-    def resistor(self, first, second, ohms):
+    def resistor(self, first, second, ohms, metal=None):
         self.resistors.append((first, second, ohms))
+        self.metals.append(metal)
 
     def wire(self, layer, net, start, end, width, taps=(), drawn=True):
         """A straight wire from start to end, a resistor between each pair of neighbouring taps."""
@@ -165,7 +167,7 @@ class Drawing:
         for first, second in zip(points, points[1:]):
             nodes = [self.node(net, layer, value, y0) if horizontal else self.node(net, layer, x0, value)
                      for value in (first, second)]
-            self.resistor(*nodes, self.ohms[layer] * (second - first) / width)
+            self.resistor(*nodes, self.ohms[layer] * (second - first) / width, layer)
 
     def vias(self, layer, net, x, y, columns, rows):
         """An array of cuts centred on (x, y), one resistor between the metals below and above."""
@@ -339,7 +341,7 @@ def draw(place):
             sources.append(source_x)
             name = f"VS{first_unit[cell] + units_drawn[cell]}"
             drawing.resistor(drawing.node("VDD", METAL1, source_x, band_y), name,
-                             drawing.ohms[METAL1] * (y + 0.1 - band_y) / 0.16)
+                             drawing.ohms[METAL1] * (y + 0.1 - band_y) / 0.16, METAL1)
             drawing.units[name] = inner
             units_drawn[cell] += 1
         drawing.wire(METAL1, "VDD", (0.0, band_y), (right, band_y), high - low, band_stack_xs + sources, drawn=False)
@@ -466,17 +468,6 @@ def draw(place):
     return drawing
 
 
-def metal_tc(first, second):
-    """Temperature coefficient of a recorded resistor: its metal's where both ends lie on one metal, else none."""
-    layers = {name: layer for layer, name in NAMES.items()}
-    words = [node.split("_")[1] if node.count("_") >= 3 else None for node in (first, second)]
-    if words[1] is None and first.startswith("VDD") and second.startswith("VS"):
-        words[1] = words[0]
-    if words[0] == words[1] and words[0] in layers and layers[words[0]] in METAL_TC:
-        return METAL_TC[layers[words[0]]]
-    return 0.0
-
-
 def supply_netlist(drawing):
     """odisyn_core_supply, the core's schematic on its drawn VDD and output wiring as resistors, and
     odisyn_core_ideal, the same schematic with no wiring."""
@@ -487,8 +478,8 @@ def supply_netlist(drawing):
            f"* that it draws, with the sheet and cut resistances of the kit's extraction rules, set {RESISTANCE_SET},",
            "* and the metals' temperature coefficients about the simulator's nominal temperature",
            "", f".subckt odisyn_core_supply {' '.join(NETLIST.PORTS)}"]
-    for index, (first, second, ohms) in enumerate(drawing.resistors):
-        tc = metal_tc(first, second)
+    for index, ((first, second, ohms), metal) in enumerate(zip(drawing.resistors, drawing.metals)):
+        tc = METAL_TC.get(metal, 0.0)
         out.append(f"R{index} {names.get(first, first)} {names.get(second, second)} {ohms:.6g}"
                    + (f" tc1={tc:g}" if tc else ""))
     out.append("* cell currents out of the switch drains")
