@@ -3,6 +3,9 @@ odisyn ramp, codes 0 to 255 at 50 MS/s through the logic
 .include $ROOT/benches/environment.inc
 .include $ROOT/benches/whole_dac.inc
 
+* plain thermometer
+VDEM DEM 0 0
+
 * code k set up at 40 ns + k 20 ns, sampled 10 ns later, switched in at 60 ns + k 20 ns
 VC0 CODEIN0 0 PULSE(0 {vdd} 60n 100p 100p 19.9n 40n)
 RC0 CODEIN0 CODE0 1k

@@ -17,6 +17,7 @@ fi
 
 # both views define odisyn_logic, so each has a compile of its own
 total=0
+wrong_total=0
 
 run_view() {
   local view=$1
@@ -38,9 +39,23 @@ run_view() {
     exit 1
   fi
   total=$((total + count))
+
+  # the clocked codes must also decode as the bench's own rotation
+  local wrong
+  wrong=$(sed -n "s/^${view}_wrong_lines = \([0-9][0-9]*\)\$/\1/p" "$work/reset_$view.log")
+  if [ -z "$wrong" ]; then
+    echo "reset: the $view view printed no count of wrong lines" >&2
+    exit 1
+  fi
+  wrong_total=$((wrong_total + wrong))
 }
 
 run_view rtl "$root/rtl/odisyn_logic.sv"
 run_view netlist "$cells/sg13g2_udp.v" "$cells/sg13g2_stdcell.v" "$netlist"
 
 echo "unknown_outputs = $total"
+
+if [ "$wrong_total" -ne 0 ]; then
+  echo "reset: $wrong_total clocked codes decoded wrong with every line known" >&2
+  exit 1
+fi

@@ -3,6 +3,9 @@ odisyn settling after a full-scale code step, 0 to 255 and back
 .include $ROOT/benches/environment.inc
 .include $ROOT/benches/whole_dac.inc
 
+* plain thermometer
+VDEM DEM 0 0
+
 * 255 sampled at 110 ns and switched in at 120 ns, 0 sampled at 310 ns and switched in at 320 ns
 VCODE CODEALL 0 PWL(0 0 100n 0 100.1n {vdd} 300n {vdd} 300.1n 0)
 RC0 CODEALL CODE0 1k

@@ -13,11 +13,11 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# code and reset from registers of the same clock
+# code, reset and DEM from registers of the same clock; DEM is static, and timed as the code is
 set input_max 4.0
 set input_min 0.5
-set_input_delay -clock clk -max $input_max [get_ports {CODE[*] RST_N}]
-set_input_delay -clock clk -min $input_min [get_ports {CODE[*] RST_N}]
+set_input_delay -clock clk -max $input_max [get_ports {CODE[*] RST_N DEM}]
+set_input_delay -clock clk -min $input_min [get_ports {CODE[*] RST_N DEM}]
 
 # The retiming latches open when CLK falls, so every decoded line must settle
 # within the high half of the cycle. They close at most 100 ps after CLK

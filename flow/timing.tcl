@@ -14,10 +14,10 @@ report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 
-# setup and hold of CODE at the block's pins, from the worst CODE paths and their input delays
+# setup and hold of CODE and DEM at the block's pins, from their worst paths and their input delays
 proc worst_code_slack {delay} {
   set worst ""
-  foreach path_end [find_timing_paths -from [get_ports {CODE[*]}] -path_delay $delay \
+  foreach path_end [find_timing_paths -from [get_ports {CODE[*] DEM}] -path_delay $delay \
                       -group_path_count 100 -endpoint_path_count 1] {
     set slack [get_property $path_end slack]
     if {$worst eq "" || $slack < $worst} {

@@ -1,11 +1,12 @@
 module odisyn_model #(
-  // output time constant and switching delay, settle bench on the extracted core at ss_1v14_0c
-  parameter real TAU_NS = 1.203,
-  parameter real DELAY_NS = 0.508,
+  // output time constant and switching delay; 0 gives the static levels at once
+  parameter real TAU_NS = 0.0,
+  parameter real DELAY_NS = 0.0,
   parameter real STEP_NS = 0.05
 ) (
   input  logic       CLK,
   input  logic       RST_N,
+  input  logic       DEM,
   input  logic       RANGE,
   input  logic [7:0] CODE,
   output real        IOUTP,
@@ -20,12 +21,8 @@ module odisyn_model #(
   localparam real LSB_HIGH = 1.5e-6;
   localparam real LSB_LOW = 0.375e-6;
 
-  // unit output conductance, extracted core at tt_1v20_27c
-  // (signoff sim signoff/odisyn.toml model --corner tt_1v20_27c --samples 0 --at range_high=0,1)
-  localparam real UNIT_CONDUCTANCE_HIGH = 0.1328e-9;
-  localparam real UNIT_CONDUCTANCE_LOW = 0.01224e-9;
-
-  // cell currents at 0 V out and output conductances, [RANGE][cell]; a bench may overwrite them
+  // cell currents at 0 V out and output conductances, [RANGE][cell]; the nominal weights with
+  // no conductance until a bench writes the measured ones
   real current [0:1][0:CELLS-1];
   real conductance [0:1][0:CELLS-1];
 
@@ -37,8 +34,8 @@ module odisyn_model #(
     for (int k = 0; k < CELLS; k++) begin
       current[1][k] = weight(k) * LSB_HIGH;
       current[0][k] = weight(k) * LSB_LOW;
-      conductance[1][k] = weight(k) * UNIT_CONDUCTANCE_HIGH;
-      conductance[0][k] = weight(k) * UNIT_CONDUCTANCE_LOW;
+      conductance[1][k] = 0.0;
+      conductance[0][k] = 0.0;
     end
 
   // register and decoder
@@ -47,6 +44,7 @@ module odisyn_model #(
   odisyn_logic logic_core (
     .CLK   (CLK),
     .RST_N (RST_N),
+    .DEM   (DEM),
     .CODE  (CODE),
     .D     (D)
   );
@@ -77,19 +75,27 @@ module odisyn_model #(
     return sources / (1.0 + LOAD_OHM * conductances);
   endfunction
 
-  // first-order settling of both outputs toward their static currents
+  // first-order settling of both outputs toward their static currents, an exact step of the
+  // exponential every STEP_NS
   real approach;
 
   initial begin
-    approach = 1.0 - $exp(-STEP_NS / TAU_NS);
+    approach = TAU_NS > 0.0 ? 1.0 - $exp(-STEP_NS / TAU_NS) : 1.0;
     #0;
     IOUTP = side_current(switched, RANGE);
     IOUTN = side_current(~switched, RANGE);
-    forever begin
-      #(STEP_NS);
-      IOUTP += (side_current(switched, RANGE) - IOUTP) * approach;
-      IOUTN += (side_current(~switched, RANGE) - IOUTN) * approach;
-    end
+    forever
+      if (TAU_NS > 0.0) begin
+        #(STEP_NS);
+        IOUTP += (side_current(switched, RANGE) - IOUTP) * approach;
+        IOUTN += (side_current(~switched, RANGE) - IOUTN) * approach;
+      end else begin
+        // static levels follow each switch change; the clock edges also take up cell
+        // parameters that a bench writes between runs
+        @(switched or RANGE or CLK);
+        IOUTP = side_current(switched, RANGE);
+        IOUTN = side_current(~switched, RANGE);
+      end
   end
 
 endmodule

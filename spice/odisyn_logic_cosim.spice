@@ -1,12 +1,12 @@
-.subckt odisyn_logic_cosim CLK RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
+.subckt odisyn_logic_cosim CLK DEM RST_N CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 D16 D17 D18 VDD VSS
 
 * input bridges
 a_inputs
-+ [%vd(RST_N VSS) %vd(CLK VSS)
++ [%vd(DEM VSS) %vd(RST_N VSS) %vd(CLK VSS)
 + %vd(CODE7 VSS) %vd(CODE6 VSS) %vd(CODE5 VSS) %vd(CODE4 VSS)
 + %vd(CODE3 VSS) %vd(CODE2 VSS) %vd(CODE1 VSS) %vd(CODE0 VSS)]
-+ [logic_rst_n logic_clk
++ [logic_dem logic_rst_n logic_clk
 + logic_code7 logic_code6 logic_code5 logic_code4
 + logic_code3 logic_code2 logic_code1 logic_code0]
 + odisyn_logic_inputs
@@ -26,7 +26,7 @@ a_inputs
 * root. Use one instance a deck, because the library keeps its output state in
 * static storage that every instance shares.
 a_logic
-+ [logic_rst_n logic_clk
++ [logic_dem logic_rst_n logic_clk
 + logic_code7 logic_code6 logic_code5 logic_code4
 + logic_code3 logic_code2 logic_code1 logic_code0]
 + [logic_d18 logic_d17 logic_d16 logic_d15 logic_d14 logic_d13 logic_d12

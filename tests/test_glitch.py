@@ -17,11 +17,14 @@ VDD = 1.14
 LSB_HIGH = 1.5e-6
 LSB_LOW = 0.375e-6
 SAMPLE = 100e-12
-START, STOP = 50e-9, 132e-9
+START, STOP = 50e-9, 252e-9
 
-# the deck's codes: 0 until 60 ns, then 255, 127, 128 and 127 at 20 ns intervals, with the change
-# of I+ minus I- in LSB that the binary cells 0 to 3 and the unary cells 4 to 18 make at each edge
-EDGES = [(60e-9, 30, 480), (80e-9, 0, -256), (100e-9, -30, 32), (120e-9, 30, -32)]
+# the deck's codes: 0 until 60 ns, then 255, 127, 128 and 127 at 20 ns intervals, and with DEM 128,
+# 127, 127, 128 and 127 from 160 ns, with the change of I+ minus I- in LSB that the binary cells 0
+# to 3 and the unary cells 4 to 18 make at each edge
+EDGES = [(60e-9, 30, 480), (80e-9, 0, -256), (100e-9, -30, 32), (120e-9, 30, -32),
+         (160e-9, -30, 32), (180e-9, 30, -32), (220e-9, -30, 32), (240e-9, 30, -32)]
+DEM_UP, DEM_DOWN = (160e-9, 220e-9), (180e-9, 240e-9)
 FULL_SCALE = 510
 CARRY = 2
 
@@ -45,9 +48,10 @@ def flipped(shape):
     return [(time, -height) for time, height in shape]
 
 
-def waveform(tau=1.2e-9, delay=0.5e-9, lsb=LSB_HIGH, up=(), down=(), skip=(), kick=0.0, skew=0.0):
+def waveform(tau=1.2e-9, delay=0.5e-9, lsb=LSB_HIGH, up=(), down=(), skip=(), kick=0.0, skew=0.0,
+             shapes=()):
     """I+ minus I- of the deck, with the unary cells moving skew seconds after the binary ones and
-    a kick against each part of a step in proportion to its size."""
+    a kick against each part of a step in proportion to its size, and shapes as (edge, vertices)."""
     time = np.round(np.arange(START, STOP + SAMPLE / 2, SAMPLE) / SAMPLE) * SAMPLE
     difference = np.full(time.shape, -255 * lsb)
     for edge, *parts in EDGES:
@@ -58,13 +62,13 @@ def waveform(tau=1.2e-9, delay=0.5e-9, lsb=LSB_HIGH, up=(), down=(), skip=(), ki
             difference += steps * lsb * (1 - np.exp(-elapsed / tau))
             at = [edge + late + offset * 1e-9 for offset, _ in KICK_SHAPE]
             difference -= steps / FULL_SCALE * kick * np.interp(time, at, [share for _, share in KICK_SHAPE])
-    for edge, shape in ((100e-9, up), (120e-9, down)):
+    for edge, shape in ((100e-9, up), (120e-9, down), *shapes):
         if shape:
             at = [edge + offset * 1e-9 for offset, _ in shape]
             difference += lsb * np.interp(time, at, [height for _, height in shape], left=0, right=0)
 
     # 100 ps clock edges, falling through half the supply at 20 ns + k 20 ns
-    phase = np.round((time % 20e-9) / SAMPLE)
+    phase = np.round(time / SAMPLE).astype(int) % round(20e-9 / SAMPLE)
     clock = np.where(phase < 100, 0.0, VDD)
     clock[phase == 0] = VDD / 2
     clock[phase == 100] = VDD / 2
@@ -97,6 +101,9 @@ def build_cases():
         "skew_kick_low": text(*waveform(lsb=LSB_LOW, kick=KICK, skew=SKEW)),
         "up_rectangle": text(*waveform(up=RECTANGLE, down=TRIANGLE)),
         "down_rectangle": text(*waveform(up=TRIANGLE, down=flipped(RECTANGLE))),
+        "dem_shapes": text(*waveform(shapes=DEM_SHAPES)),
+        "no_dem_step": text(*waveform(skip=(220e-9,))),
+        "plain_only": "\n".join(ideal.splitlines()[:822]) + "\n",
         "garbled": edited(ideal, 400, lambda row: " ".join(
             [row.split()[0], row.split()[1][:4] + "O" + row.split()[1][5:], row.split()[2]])),
         "nan": edited(ideal, 500, lambda row: " ".join([*row.split()[:2], "nan"])),
@@ -139,9 +146,11 @@ def figures(stdout):
 PRINTED = ["tau_ns", "delay_ns", "lsb_ua", "glitch_up_lsb_ns", "glitch_down_lsb_ns",
            "glitch_up_magnitude_lsb_ns", "glitch_down_magnitude_lsb_ns",
            "residual_up_lsb", "residual_down_lsb", "peak_residual_lsb",
-           "glitch_up_shape_lsb_ns", "glitch_down_shape_lsb_ns", "residual_up_shape_lsb", "residual_down_shape_lsb"]
+           "glitch_up_shape_lsb_ns", "glitch_down_shape_lsb_ns", "residual_up_shape_lsb", "residual_down_shape_lsb",
+           "dem_glitch_up_lsb_ns", "dem_glitch_down_lsb_ns", "dem_glitch_up_magnitude_lsb_ns",
+           "dem_glitch_down_magnitude_lsb_ns", "dem_residual_up_lsb", "dem_residual_down_lsb"]
 ZERO = ["glitch_up_lsb_ns", "glitch_down_lsb_ns", "glitch_up_shape_lsb_ns", "glitch_down_shape_lsb_ns",
-        "residual_up_shape_lsb", "residual_down_shape_lsb"]
+        "residual_up_shape_lsb", "residual_down_shape_lsb", "dem_glitch_up_lsb_ns", "dem_glitch_down_lsb_ns"]
 
 
 @pytest.mark.parametrize("name, tau_ns, delay_ns, lsb_ua", [
@@ -156,7 +165,7 @@ def test_ideal_steps_read_zero(cases, name, tau_ns, delay_ns, lsb_ua):
     assert values["tau_ns"] == pytest.approx(tau_ns, rel=1e-4)
     assert values["delay_ns"] == pytest.approx(delay_ns, abs=1e-4)
     assert values["lsb_ua"] == pytest.approx(lsb_ua, rel=1e-4)
-    for figure in ZERO + ["peak_residual_lsb"]:
+    for figure in ZERO + ["peak_residual_lsb", "dem_residual_up_lsb", "dem_residual_down_lsb"]:
         assert abs(values[figure]) < 1e-3, figure
 
 
@@ -175,8 +184,8 @@ def test_proportional_kick_reads_zero(cases, name, lsb):
 
     # the single pole cannot follow the kick, so its residual holds the kick of a 2 LSB step
     kick = CARRY * KICK / FULL_SCALE / lsb
-    assert values["residual_up_lsb"] == pytest.approx(kick, rel=0.01)
-    assert values["residual_down_lsb"] == pytest.approx(kick, rel=0.01)
+    for figure in ("residual_up_lsb", "residual_down_lsb", "dem_residual_up_lsb", "dem_residual_down_lsb"):
+        assert values[figure] == pytest.approx(kick, rel=0.01), figure
 
 
 # a skew between the unary and the binary cells
@@ -216,6 +225,15 @@ def test_skew_reads_its_area(cases, name, kick):
     assert values["glitch_up_shape_lsb_ns"] == pytest.approx(up, abs=SKEW_TOLERANCE)
     assert values["glitch_down_shape_lsb_ns"] == pytest.approx(down, abs=SKEW_TOLERANCE)
 
+    # the deck's DEM steps carry the same parts here, so each reads the same area
+    ups, downs = glitch.measure_dem(cases / f"glitch_{name}.txt")
+    for result in ups:
+        assert result.area * 1e9 == pytest.approx(up, abs=SKEW_TOLERANCE)
+    for result in downs:
+        assert result.area * 1e9 == pytest.approx(down, abs=SKEW_TOLERANCE)
+    assert values["dem_glitch_up_lsb_ns"] == pytest.approx(up, abs=SKEW_TOLERANCE)
+    assert values["dem_glitch_down_lsb_ns"] == pytest.approx(down, abs=SKEW_TOLERANCE)
+
 
 # known areas in both directions and both orders
 
@@ -247,6 +265,31 @@ def test_known_areas(cases, name, up, down, up_peak, down_peak):
     assert values["residual_down_shape_lsb"] == pytest.approx(down_peak, abs=2e-3)
 
 
+# the DEM transitions are read apart, and the one of largest magnitude is printed with its sign
+
+DEM_SHAPES = [(160e-9, TRIANGLE), (180e-9, TRIANGLE), (220e-9, RECTANGLE), (240e-9, flipped(RECTANGLE))]
+
+
+def test_dem_transitions_read_apart(cases):
+    ups, downs = glitch.measure_dem(cases / "glitch_dem_shapes.txt")
+    assert [result.area * 1e9 for result in ups] == pytest.approx([TRIANGLE_AREA, RECTANGLE_AREA], abs=2e-3)
+    assert [result.area * 1e9 for result in downs] == pytest.approx([TRIANGLE_AREA, -RECTANGLE_AREA], abs=2e-3)
+
+    result = cli(cases / "glitch_dem_shapes.txt")
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["dem_glitch_up_lsb_ns"] == pytest.approx(RECTANGLE_AREA, abs=2e-3)
+    assert values["dem_glitch_down_lsb_ns"] == pytest.approx(-RECTANGLE_AREA, abs=2e-3)
+    assert values["dem_glitch_up_magnitude_lsb_ns"] == pytest.approx(-RECTANGLE_AREA, abs=2e-3)
+    assert values["dem_glitch_down_magnitude_lsb_ns"] == pytest.approx(-RECTANGLE_AREA, abs=2e-3)
+    assert values["dem_residual_up_lsb"] == pytest.approx(0.9, abs=2e-3)
+    assert values["dem_residual_down_lsb"] == pytest.approx(0.9, abs=2e-3)
+
+    # the plain steps are untouched
+    for figure in ZERO[:6]:
+        assert abs(values[figure]) < 1e-3, figure
+
+
 # bad inputs
 
 BAD = [
@@ -260,6 +303,8 @@ BAD = [
     ("clock_stopped", "0 falling clock edges within 1 ns of 100 ns, expected 1"),
     ("no_up_step", "the step at 100.000 ns is [+-]0.0\\d\\d LSB of the full-scale step, expected \\+2"),
     ("short", "does not cover 108.500 to 109.500 ns"),
+    ("no_dem_step", "the step at 220.000 ns is [+-]0.0\\d\\d LSB of the full-scale step, expected \\+2"),
+    ("plain_only", "0 falling clock edges within 1 ns of 160 ns, expected 1"),
 ]
 
 
@@ -267,6 +312,7 @@ BAD = [
 def test_bad_input_fails(cases, name, message):
     with pytest.raises(glitch.GlitchError, match=message):
         glitch.measure(cases / f"glitch_{name}.txt")
+        glitch.measure_dem(cases / f"glitch_{name}.txt")
 
     result = cli(cases / f"glitch_{name}.txt")
     assert result.returncode == 1

@@ -9,7 +9,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = Path("benches/logic_cosim.sp")
 GLUE = Path("spice/odisyn_logic_cosim.spice")
-CODES = [0, 1, 15, 16, 127, 128, 255, 170]
+CODES = [0, 1, 15, 16, 127, 128, 255, 170, 117, 150, 60, 255, 200, 45, 117]
+DEM_CODES = [150, 60, 255, 200, 45]
+UNARY = 15
 
 
 def decode(code):
@@ -18,6 +20,29 @@ def decode(code):
         if code >> 4 >= k:
             lines |= 1 << (4 + k - 1)
     return lines
+
+
+def rotated(code, pointer):
+    """Lines of a code whose unary count starts at unary cell pointer, mod 15."""
+    lines = code & 0xF
+    for step in range(code >> 4):
+        lines |= 1 << (4 + (pointer + step) % UNARY)
+    return lines
+
+
+def reference(rows):
+    """Expected lines and pointer of each cycle: the pointer advances by the unary count of the
+    code before, mod 15, while DEM is 1, and reset or DEM at 0 clears it."""
+    pointer, count, expected = 0, 0, []
+    for row in rows:
+        if row["rst_n"] == 0:
+            pointer, count = 0, 0
+            expected.append((0, pointer))
+            continue
+        pointer = (pointer + count) % UNARY if row["dem"] else 0
+        count = row["code"] >> 4
+        expected.append((rotated(row["code"], pointer), pointer))
+    return expected
 
 
 def with_root(source, target, root):
@@ -70,18 +95,46 @@ def cycles(figures):
     rows = []
     for cycle in range(count):
         rows.append({key: int(figures[f"{key}_cycle{cycle}"])
-                     for key in ("code", "rst_n", "lines", "off_rail")})
+                     for key in ("code", "rst_n", "dem", "lines", "off_rail")})
     return rows
+
+
+def test_rotation_reference():
+    assert rotated(117, 0) == decode(117)
+    assert rotated(150, 7) == 0b1111111100000010110
+    assert [pointer for _, pointer in reference(
+        [{"rst_n": 1, "dem": 1, "code": code} for code in [117, 150, 60, 255, 200, 45]])] \
+        == [0, 7, 1, 4, 4, 1]
 
 
 def test_lines_follow_registered_code(figures):
     released = [row for row in cycles(figures) if row["rst_n"] == 1]
     assert [row["code"] for row in released] == CODES
     for row in released:
+        if row["dem"] == 0:
+            assert row["off_rail"] == 0, row
+            assert row["lines"] == decode(row["code"]), (
+                f"code {row['code']}: lines {row['lines']:019b}, "
+                f"expected {decode(row['code']):019b}")
+
+
+def test_dem_rotates_lines(figures):
+    rows = cycles(figures)
+    released = [row for row in rows if row["rst_n"] == 1]
+    assert [row["code"] for row in released if row["dem"] == 1] == DEM_CODES
+    for row, (lines, pointer) in zip(rows, reference(rows)):
         assert row["off_rail"] == 0, row
-        assert row["lines"] == decode(row["code"]), (
-            f"code {row['code']}: lines {row['lines']:019b}, "
-            f"expected {decode(row['code']):019b}")
+        assert row["lines"] == lines, (
+            f"code {row['code']}, DEM {row['dem']}, pointer {pointer}: lines {row['lines']:019b}, "
+            f"expected {lines:019b}")
+
+    # DEM moves the lines only at the edge after it rises, and the rotation moves them off the
+    # plain thermometer, so a DEM bit in the wrong place of the input vector fails above
+    first = next(index for index, row in enumerate(rows) if row["dem"] == 1)
+    assert rows[first - 1]["rst_n"] == 1 and rows[first - 1]["lines"] == decode(rows[first - 1]["code"])
+    turned = [row for row in rows if row["dem"] == 1 and row["lines"] != decode(row["code"])]
+    assert len(turned) >= 4
+    assert rows[-1]["dem"] == 0 and rows[-1]["lines"] == decode(rows[-1]["code"])
 
 
 def test_reset_clears_every_line(figures):

@@ -9,10 +9,13 @@ import numpy as np
 
 COLUMNS = ("time", "difference", "clock")
 
-# switching edges of benches/glitch.sp: 0 to 255, 127 to 128 and 128 to 127
+# switching edges of benches/glitch.sp: 0 to 255, 127 to 128 and 128 to 127; then with DEM at 1,
+# 127 to 128 and back at two pointers, so that two splits of the unary cells switch
 FULL_SCALE_EDGE = 60e-9
 UP_EDGE = 100e-9
 DOWN_EDGE = 120e-9
+DEM_UP_EDGES = (160e-9, 220e-9)
+DEM_DOWN_EDGES = (180e-9, 240e-9)
 EDGE_TOLERANCE = 1e-9
 
 LEVEL_BEFORE = 2e-9
@@ -200,6 +203,10 @@ def glitch(wave, edge, reference, rising):
                   np.trapezoid(shaped, elapsed) / lsb, np.abs(shaped).max() / lsb)
 
 
+def worst(glitches):
+    return max(glitches, key=lambda result: abs(result.area))
+
+
 def measure(path):
     wave = read_waveform(path)
     reference = full_scale_step(wave, falling_edge(wave, FULL_SCALE_EDGE))
@@ -208,12 +215,22 @@ def measure(path):
     return reference, up, down
 
 
+def measure_dem(path):
+    """Each transition of the DEM part, read apart against the same full-scale step."""
+    wave = read_waveform(path)
+    reference = full_scale_step(wave, falling_edge(wave, FULL_SCALE_EDGE))
+    ups = [glitch(wave, falling_edge(wave, edge), reference, rising=True) for edge in DEM_UP_EDGES]
+    downs = [glitch(wave, falling_edge(wave, edge), reference, rising=False) for edge in DEM_DOWN_EDGES]
+    return ups, downs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="glitch impulse at the major carry from benches/glitch.sp")
     parser.add_argument("waveform", help="glitch.txt written by the deck")
     args = parser.parse_args(argv)
     try:
         reference, up, down = measure(args.waveform)
+        dem_ups, dem_downs = measure_dem(args.waveform)
     except GlitchError as error:
         print(f"glitch: {error}", file=sys.stderr)
         return 1
@@ -232,6 +249,12 @@ def main(argv=None):
         "glitch_down_shape_lsb_ns": down.shape_area * 1e9,
         "residual_up_shape_lsb": up.shape_peak,
         "residual_down_shape_lsb": down.shape_peak,
+        "dem_glitch_up_lsb_ns": worst(dem_ups).area * 1e9,
+        "dem_glitch_down_lsb_ns": worst(dem_downs).area * 1e9,
+        "dem_glitch_up_magnitude_lsb_ns": abs(worst(dem_ups).area) * 1e9,
+        "dem_glitch_down_magnitude_lsb_ns": abs(worst(dem_downs).area) * 1e9,
+        "dem_residual_up_lsb": max(result.peak for result in dem_ups),
+        "dem_residual_down_lsb": max(result.peak for result in dem_downs),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

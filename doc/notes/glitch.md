@@ -27,10 +27,15 @@ With the delay set by area, the glitch is the area by which a 2 LSB step departs
 | residual_up_lsb, residual_down_lsb, peak_residual_lsb | largest magnitude of the residual in each window, and the larger of the two |
 | glitch_up_shape_lsb_ns, glitch_down_shape_lsb_ns | signed glitch against the full-scale step's own shape |
 | residual_up_shape_lsb, residual_down_shape_lsb | largest magnitude of the residual against that shape in each window |
+| dem_glitch_up_lsb_ns, dem_glitch_down_lsb_ns | signed glitch of the DEM step of largest magnitude in each direction |
+| dem_glitch_up_magnitude_lsb_ns, dem_glitch_down_magnitude_lsb_ns | their magnitudes, which no row judges |
+| dem_residual_up_lsb, dem_residual_down_lsb | largest magnitude of the residual over the DEM steps of each direction |
+
+The same transient goes on with DEM at 1 (see With DEM below), and the script reads each of its four steps between 127 and 128 apart, in the same way and against the same full-scale step.
 
 The script fails, with a message and no figures, on a missing or empty file, a header other than `time difference clock`, a field that is not a finite number, a time that does not increase, a missing switching edge, a waveform that does not cover a window, a full-scale step that does not rise or decay, or a 2 LSB step more than 25% away from 2/510 of the full-scale step.
 
-`tests/test_glitch.py` builds waveforms of the deck's codes from single-pole steps in a temporary folder and runs the script on them. Plain steps read zero at both ranges. A kick of 150 uA against the full-scale step, 0.3 ns after the edge and carried by every step in proportion to its size, reads zero against both references at both ranges, while the single pole's residual holds the kick of the 2 LSB step (0.39 LSB at the high range and 1.57 LSB at the low). Unary cells that move 0.1 ns after the binary ones read the area that the delay of each part gives against the equally delayed full-scale step, -3.01 LSB ns from 127 to 128 and +3.01 LSB ns back. Rectangles and triangles added after an edge read their own areas, and each malformed input fails with its message.
+`tests/test_glitch.py` builds waveforms of the deck's codes from single-pole steps in a temporary folder and runs the script on them. Plain steps read zero at both ranges. A kick of 150 uA against the full-scale step, 0.3 ns after the edge and carried by every step in proportion to its size, reads zero against both references at both ranges, while the single pole's residual holds the kick of the 2 LSB step (0.39 LSB at the high range and 1.57 LSB at the low). Unary cells that move 0.1 ns after the binary ones read the area that the delay of each part gives against the equally delayed full-scale step, -3.01 LSB ns from 127 to 128 and +3.01 LSB ns back. Rectangles and triangles added after an edge read their own areas, also after the DEM edges, where the step of largest magnitude is printed with its sign. A waveform that ends before the DEM steps, or lacks one of them, fails, and so does each malformed input, with its message.
 
 ## Results
 
@@ -85,6 +90,25 @@ In the whole sign-off run on the design of commit fddb908 every bench simulates 
 | glitch_down_shape_lsb_ns | -0.146 | -0.372 | -0.090 | -0.245 |
 
 Two copies of the tree, each with one of the two new layout keys taken out, ran the glitch bench at tt_1v20_27c, high range (`signoff sim signoff/odisyn.toml glitch --corner tt_1v20_27c --at range_high=1`). With the latch as a schematic and the bias extracted, glitch_up read 0.118 LSB ns and glitch_down 0.105 LSB ns, as before. With the bias as a schematic and the latch extracted, they read 0.380 and 0.091 LSB ns, as in the whole run, so the drawn latch moves the areas. In its extraction SWN falls about 10 ps before SWP and rises about 10 ps after it at ss_1v14_0c (`doc/notes/latch-layout.md`), so the two switches of a cell no longer change over together. Both directions now read negative, the 127 to 128 step more so, and every area keeps more than three times its margin to the 2 LSB ns limit. Balancing the two gate lines inside the latch is left open.
+
+## With DEM
+
+With DEM at 1 the pointer advances by 7 after 127 and by 8 after 128, so the 8 unary cells of 128 are exactly those that 127 leaves off. Every step between the two codes then moves all 15 unary cells and the 4 binary ones, 255 units in all, against 31 in the plain thermometer. Which cells arrive and which leave depends on the pointer, and codes held in turn keep it at two values, so the deck turns the pointer once in between. DEM rises at 132 ns, after the last window of the plain steps, and 128 is switched in at 160 ns and 220 ns, 127 at 180 ns, 200 ns and 240 ns. The steps at 160 and 180 ns swap cells 0 to 6 for cells 7 to 14, and those at 220 and 240 ns swap cells 7 to 13 for cells 14 and 0 to 6. The step at 200 ns turns the pointer and leaves I+ minus I- where it is. The plain steps keep their time points, so their figures read as before (on the same netlist and at tt_1v20_27c, high range, the deck without the DEM part read glitch_up and glitch_down within 3e-7 LSB ns of the deck with it).
+
+`signoff sim signoff/odisyn.toml glitch --corner tt_1v20_27c --at range_high=1`, the same with `range_high=0`, and `signoff sim signoff/odisyn.toml glitch --corner ss_1v14_0c --at range_high=0,1 -j 2` printed:
+
+| Figure | tt_1v20_27c, low | ss_1v14_0c, low | tt_1v20_27c, high | ss_1v14_0c, high |
+|---|---|---|---|---|
+| glitch_up_lsb_ns | -0.410 | -0.535 | -0.380 | -0.485 |
+| glitch_down_lsb_ns | -0.141 | -0.366 | -0.091 | -0.246 |
+| dem_glitch_up_lsb_ns | -2.047 | -3.618 | -2.031 | -3.137 |
+| dem_glitch_down_lsb_ns | -2.077 | -3.829 | -1.757 | -2.854 |
+| dem_residual_up_lsb | 26.2 | 27.9 | 6.04 | 6.28 |
+| dem_residual_down_lsb | 19.5 | 21.4 | 4.41 | 4.64 |
+
+The two pointers read within 0.05 LSB ns of each other in every case (at ss_1v14_0c, low range, -3.578 and -3.618 LSB ns up, -3.829 and -3.793 LSB ns down). With DEM the carry glitch is 5 to 19 times that of the plain thermometer and up to 3.83 LSB ns, above the 2 LSB ns that the glitch rows allow the plain carry. The areas are negative in both directions, as the plain ones, which fits the drawn latch's SWN moving about 10 ps before SWP on falling edges and after it on rising ones (`doc/notes/latch-layout.md`), now on 255 switched units in place of 31. That cause is inferred from the sign and the scaling and was not traced in the waveforms.
+
+The DEM part adds 120 ns to the 130 ns transient. On the shared machine `signoff sim` of the run at tt_1v20_27c, high range, took 94 s of wall time, against 44 s for ngspice alone on the deck without it and the same netlist, and the two runs at ss_1v14_0c took 184 s of CPU together. Reading only the first pointer would halve the addition.
 
 ## Accuracy and cost
 

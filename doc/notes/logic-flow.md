@@ -44,7 +44,7 @@ The output delays are taken against CLK at the block's pin, which is where the l
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 | NUM_CORES | 1 | with 8 threads, global placement took 41 s in place of 1 s while other jobs loaded the machine |
 
-The routed netlist holds 8 sg13g2_dfrbpq_1, 20 logic gates, 9 input and 19 output buffers, 3 buffers from placement and a clock tree of 3 sg13g2_buf_4. The 62 cells cover 855 um2 of a 5,988 um2 core, and the die is 114.8 um square. Hold repair inserts nothing, because the fast corner already has more than the 50 ps margin.
+With the DEM rotation the routed netlist holds 224 cells: 12 sg13g2_dfrbpq_1 (the code and the 4-bit pointer), the decoder, the mod-15 adder and the four rotation stages, the input and output buffers, the buffers from timing repair and a clock tree of 3 sg13g2_buf_8. They cover 2,620 um2 of a 23,224 um2 core, and the die is 188.9 um square (`make flow` on the logic with DEM, from `build/flow/work/logs/ihp-sg13g2/odisyn_logic/base/6_report.json`). Before the rotation the 62 cells of the register and decoder covered 855 um2 of a 5,988 um2 core on a die of 114.8 um. DEM enters the SDC as the code does, with the same input delays, although it is static.
 
 ## Figures
 
