@@ -9,7 +9,7 @@ if [ -z "$work" ]; then
 fi
 
 iverilog -g2012 -Wall -Wno-timescale -s logic_bench -o "$work/logic.vvp" \
-  "$root/rtl/odisyn_logic.sv" "$root/rtl/odisyn_model.sv" "$root/benches/logic.sv"
+  "$root/rtl/odisyn_logic.sv" "$root/rtl/odisyn_model.sv" "$root/benches/rotation.sv" "$root/benches/logic.sv"
 vvp -n "$work/logic.vvp" | tee "$work/logic.log"
 
 if ! grep -Eq '^failures = [0-9]+$' "$work/logic.log"; then

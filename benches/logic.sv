@@ -3,6 +3,8 @@ module logic_bench;
   timeunit 1ns;
   timeprecision 1ps;
 
+  import rotation::*;
+
   localparam real HALF_PERIOD_NS = 10.0;
   localparam real SETTLED_NS = 15.0;
   localparam real TOLERANCE_LSB = 0.5;
@@ -12,7 +14,6 @@ module logic_bench;
   localparam int SHOWN_FAILURES = 10;
 
   // DEM rotation
-  localparam int UNARY = 15;
   localparam int DEM_SEED = 31337;
   localparam int DEM_TOGGLE_CODES = 23;
   // the model's cells have no output conductance, so the average of a held code is exact but for rounding
@@ -50,23 +51,10 @@ module logic_bench;
   int reference_pointer = 0;
   int reference_count = 0;
 
-  function automatic int next_pointer(input logic dem, input int pointer, input int count);
-    return dem ? (pointer + count) % UNARY : 0;
-  endfunction
-
   always @(negedge RST_N) begin
     reference_pointer = 0;
     reference_count = 0;
   end
-
-  // expected decode and output
-  function automatic logic [18:0] expected_lines(input logic [7:0] code, input int pointer);
-    logic [18:0] lines;
-    lines = {15'd0, code[3:0]};
-    for (int step = 0; step < code[7:4]; step++)
-      lines[4 + (pointer + step) % UNARY] = 1'b1;
-    return lines;
-  endfunction
 
   // unary cell errors given to the model, in LSB
   bit mismatched = 1'b0;

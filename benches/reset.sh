@@ -24,7 +24,7 @@ run_view() {
   shift
   # the kit's cell models draw a warning for each of their conditional edge paths
   if ! iverilog -g2012 -Wno-timescale -s reset_bench -o "$work/reset_$view.vvp" \
-      "$@" "$root/benches/reset.sv" 2> "$work/reset_$view.compile.log"; then
+      "$@" "$root/benches/rotation.sv" "$root/benches/reset.sv" 2> "$work/reset_$view.compile.log"; then
     cat "$work/reset_$view.compile.log" >&2
     exit 1
   fi

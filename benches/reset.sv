@@ -3,7 +3,7 @@ module reset_bench;
   timeunit 1ns;
   timeprecision 1ps;
 
-  localparam int UNARY = 15;
+  import rotation::*;
 
   logic CLK = 1'b0;
   logic RST_N;
@@ -35,14 +35,6 @@ module reset_bench;
   // known codes clocked in with DEM at 1, whose pointer wraps; an uncleared pointer leaves them unknown
   logic [7:0] codes [6] = '{8'd117, 8'd150, 8'd60, 8'd255, 8'd200, 8'd45};
 
-  function automatic logic [18:0] expected_lines(input logic [7:0] code, input int pointer);
-    logic [18:0] lines;
-    lines = {15'd0, code[3:0]};
-    for (int step = 0; step < code[7:4]; step++)
-      lines[4 + (pointer + step) % UNARY] = 1'b1;
-    return lines;
-  endfunction
-
   initial begin
     string view;
     int before_clock;
@@ -68,7 +60,7 @@ module reset_bench;
       CODE = codes[index];
       #5;
       CLK = 1'b1;
-      pointer = (pointer + count) % UNARY;
+      pointer = next_pointer(1'b1, pointer, count);
       count = CODE[7:4];
       #5;
       // a line that is unknown counts as such, not as wrong

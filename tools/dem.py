@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 import linearity  # noqa: E402
 import model  # noqa: E402
+from wrdata import read_wrdata  # noqa: E402
 
 # updates of benches/dem.sp: plain codes for the cell currents, the endpoints and the two held
 # codes, then each held code with DEM on for whole periods of its rotation
@@ -46,38 +47,9 @@ class Readings:
 
 def read_readings(path):
     path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except FileNotFoundError:
-        raise DemError(f"{path}: no such file") from None
-    except OSError as error:
-        raise DemError(f"{path}: cannot be read ({error.strerror})") from None
-    if not lines or tuple(lines[0].split()) != FIELDS:
-        found = " ".join(lines[0].split()) if lines else ""
-        raise DemError(f"{path}: header {found!r}, expected {' '.join(FIELDS)!r}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        where = f"{path} line {number}"
-        if len(fields) != len(FIELDS):
-            raise DemError(f"{where}: expected {len(FIELDS)} fields, found {len(fields)}")
-        values = []
-        for name, field in zip(FIELDS, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise DemError(f"{where}: {name} {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise DemError(f"{where}: {name} {field!r} is not finite")
-            values.append(value)
-        rows.append(values)
-
-    if len(rows) != len(SCHEDULE):
-        raise DemError(f"{path}: {len(rows)} readings, expected {len(SCHEDULE)}")
-    table = np.array(rows)
+    table = read_wrdata(path, FIELDS, DemError)
+    if len(table) != len(SCHEDULE):
+        raise DemError(f"{path}: {len(table)} readings, expected {len(SCHEDULE)}")
     for update, (row, (code, mode)) in enumerate(zip(table, SCHEDULE)):
         if tuple(row[:3]) != (update, code, mode):
             raise DemError(f"{path}: update {update} reads update {row[0]:g}, code {row[1]:g}, DEM {row[2]:g}, "

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from wrdata import read_wrdata
 
 COLUMNS = ("time", "difference", "clock")
 
@@ -67,35 +68,9 @@ class Glitch:
 
 
 def read_waveform(path):
-    path = Path(path)
-    if not path.is_file():
-        raise GlitchError(f"{path}: no such file")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].strip():
-        raise GlitchError(f"{path}: no header")
-    header = tuple(lines[0].split())
-    if header != COLUMNS:
-        raise GlitchError(f"{path}: header {' '.join(header)!r}, expected {' '.join(COLUMNS)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(COLUMNS):
-            raise GlitchError(f"{path}: line {number}: expected {len(COLUMNS)} fields, found {len(fields)}")
-        values = []
-        for name, field in zip(COLUMNS, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise GlitchError(f"{path}: line {number}: {name} {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise GlitchError(f"{path}: line {number}: {name} {field!r} is not finite")
-            values.append(value)
-        rows.append(values)
-    if not rows:
+    table = read_wrdata(path, COLUMNS, GlitchError)
+    if not len(table):
         raise GlitchError(f"{path}: no data rows")
-    table = np.array(rows)
     if np.any(np.diff(table[:, 0]) <= 0):
         line = int(np.argmax(np.diff(table[:, 0]) <= 0)) + 3
         raise GlitchError(f"{path}: line {line}: time does not increase")
