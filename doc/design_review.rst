@@ -187,8 +187,8 @@ The specification stood whole when the drawn core, the model and the flow were r
      - model_agreement is nearly circular: the cell currents come from the same sweep as the transistor INL, the mirror fault leaves the agreement at 0.007 LSB while the model's full scale falls 8.1%, and the model's time constant, delay and conductances are typed in from other runs.
      - medium
      - Cell currents and conductances from a separate measurement in the same netlist, with the outputs held, so that the model predicts the loaded INL; time constant and delay from a step in the model bench; the model's own full-scale error printed.
-     - none yet; built with the DEM mode, which reworks the model bench
-     - open
+     - model bench (``benches/model.py``): cells from the outputs held at 0 V and 0.38 V, model_agreement 0.00031 LSB at most; rows model_full_scale (fault_circuit_model reads 6.0 to 7.9% at the low range and is caught) and model_settling (0.039 ns), whole sign-off run of commit 9dadd5f
+     - fixed
    * - T8
      - Figures below the simulator's resolution or without a run: range_change of 4e-7 LSB (0.14 pA), the 10-sample fsratio table from the schematic core, figures without a commit, "15 samples" for five seeds at each of three corners, and settling without its reference edge beside a latency of 18.82 ns.
      - low
@@ -337,3 +337,56 @@ No row misses, but these budgets of the plan do, each with the row it serves met
      - at most 1.15 ns
      - 1.231 ns on the extracted blocks
      - settling (S6)
+
+DEM mode and the model's parameters
+-----------------------------------
+
+The DEM mode was built in the logic, its model and the benches, and the model bench was reworked under T7. The findings below were met while building and running it. Every figure comes from the whole sign-off run of commit 9dadd5f unless its row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - X1
+     - The first rotation, each unary line written as the thermometer line (k + 15 - p) mod 15, routed to 516 cells against 62 for the register and decoder.
+     - medium
+     - Four rotation stages by 1, 2, 4 and 8 under the pointer's bits; 224 cells.
+     - ``make flow``: setup slack 7.021 ns, hold slack 0.051 ns, no violations; logic bench and its planted fault fault_rotation (1,495 failures)
+     - fixed
+   * - X2
+     - The old conductance came from two full-scale currents 14 nA apart printed with six digits, and the cells solved from I+ carried the leakage of the off switches into cells 0 to 4: 0.032 LSB of model error at ff_1v26_85c, low range.
+     - low
+     - Held outputs written with ``wrdata`` at nine digits, every cell taken against code 0 on both sides.
+     - model_agreement 0.00002 to 0.00031 LSB at tt_1v20_27c; 0.00002 to 0.00106 LSB at every corner in the DEM rows' runs
+     - fixed
+   * - X3
+     - In the dem bench the bias carries a memory of earlier codes: I+ plus I- moves by up to 173 ppm between updates, which read 0.019 LSB of agreement on a circuit without mismatch.
+     - low
+     - The plain readings are scaled to the median total of the DEM updates before the cells are taken from them.
+     - dem bench, row dem_agreement 0.0013 LSB at most (``doc/notes/dem-bench.md``)
+     - fixed
+   * - X4
+     - With the ramp's 1 ns step limit, two dem runs at ss_1v14_0c stopped with a time step too small at the end of a CLK rise that one step had crossed.
+     - low
+     - The dem bench limits its step to 0.5 ns. The ramp, settle and glitch benches keep 1 ns and 0.2 ns and have not stopped in any run, but share the clock and the hazard.
+     - dem bench at both corners, ranges and samples
+     - fixed in the dem bench; seen, not changed, in the others
+   * - X5
+     - A carry that toggles with DEM on (127 and 128 in turn) selects disjoint unary cells at every update, so all 15 unary cells and the binary ones switch, and the glitch area reads 1.76 to 3.83 LSB ns against 0.09 to 0.54 LSB ns in plain mode.
+     - low
+     - Given in the datasheet as a cost of DEM. The glitch rows judge the plain carry, and a column that integrates over a multiple of 15 updates takes the area as charge. The drawn latch's SWN and SWP offset of about 10 ps acts on all 255 units here, which balancing the gate lines would cut.
+     - glitch bench, DEM part, tt_1v20_27c and ss_1v14_0c, both ranges
+     - open, not a row
+   * - X6
+     - The model's full-scale error moves with the bias mismatch as the transistors' does, and reads 3.34% in one ff_1v26_85c sample at the low range, above the 3% of model_full_scale.
+     - low
+     - model_full_scale judges the model row's samples at tt_1v20_27c (0.054% to 2.36%), and the full_scale row of the specification judges the nominal circuit at every corner (1.79% at most). The ff samples are printed by the DEM rows' runs and stated in the README.
+     - model bench at ff_1v26_85c, low range, 3 samples: 1.38% to 3.34%
+     - stated
+

@@ -56,3 +56,25 @@ def test_read_wrdata_checks_its_columns(tmp_path):
         datasheet_plots.read_wrdata(path, 3)
     with pytest.raises(datasheet_plots.PlotError):
         datasheet_plots.read_wrdata(tmp_path / "missing.txt", 2)
+
+
+def write_dem_readings(folder, dem):
+    lsb = 1.5e-6
+    with open(folder / "model_readings.txt", "w") as out:
+        for code in range(256):
+            for update in range(15):
+                ripple = 0.3 * lsb * (update % 2) * (0 < code < 255)
+                out.write(f"0 {code * 15 + update} {code} {dem} {code * lsb + ripple:.9e} "
+                          f"{(255 - code) * lsb:.9e}\n")
+
+
+def test_dem_plot_takes_a_held_dem_schedule(tmp_path):
+    folder = write_run(tmp_path / "ss_1v14_0c_range_high_0_sample_1", 0.2)
+    write_dem_readings(folder, 1)
+    datasheet_plots.plot_dem(datasheet_plots.pyplot(), folder, tmp_path / "dem.png")
+    assert (tmp_path / "dem.png").stat().st_size > 0
+    write_dem_readings(folder, 0)
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.plot_dem(datasheet_plots.pyplot(), folder, tmp_path / "plain.png")
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.plot_dem(datasheet_plots.pyplot(), tmp_path / "missing", tmp_path / "none.png")

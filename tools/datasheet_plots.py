@@ -142,6 +142,35 @@ def plot_yield(plt, folder, path):
     finish(plt, figure, (axis,), path)
 
 
+def plot_dem(plt, folder, path):
+    """The transistors' INL against that of the model's 15-update average with DEM, and the ripple."""
+    if not folder.is_dir():
+        raise PlotError(f"no run folder {folder}")
+    _, plain = linearity.measure(folder / "linearity.txt")
+    try:
+        readings = np.loadtxt(folder / "model_readings.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PlotError(f"{folder}: {error}") from None
+    updates = 15
+    if readings.shape != (linearity.CODES * updates, 6) or np.any(readings[:, 3] != 1):
+        raise PlotError(f"{folder}/model_readings.txt: not every code held for {updates} updates with DEM")
+    levels = (readings[:, 4] - readings[:, 5]).reshape(linearity.CODES, updates)
+    averaged = linearity.endpoint_fit(levels.mean(axis=1))
+    lsb = (levels[-1].mean() - levels[0].mean()) / (2 * (linearity.CODES - 1))
+    ripple = np.ptp(levels, axis=1) / lsb
+    figure, (inl, spread) = plt.subplots(2, 1, figsize=(SIZE[0], 4.0), sharex=True)
+    codes = np.arange(linearity.CODES)
+    inl.plot(codes, plain.inl, linewidth=0.8, label="DEM at 0, transistors")
+    inl.plot(codes, averaged.inl, linewidth=0.8, label="DEM at 1, 15-update average, model")
+    inl.set_ylabel("INL (LSB)")
+    inl.set_title(folder.name, fontsize=7)
+    inl.legend(fontsize=7)
+    spread.plot(codes, ripple, linewidth=0.8)
+    spread.set_ylabel("ripple, p-p (LSB)")
+    spread.set_xlabel("code")
+    finish(plt, figure, (inl, spread), path)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--runs", type=Path, required=True, help="spec folder of a signoff run")
@@ -156,6 +185,7 @@ def main():
         plot_settle(plt, run_folder(args.runs, "settle", "ss_1v14_0c", 1), args.out / "datasheet_settle.png")
         plot_range(plt, run_folder(args.runs, "rangestep", "ss_1v14_0c", 1), args.out / "datasheet_range.png")
         plot_yield(plt, run_folder(args.runs, "modelyield", "tt_1v20_27c", 1), args.out / "datasheet_yield.png")
+        plot_dem(plt, args.runs / "model" / "ss_1v14_0c_range_high_0_sample_1", args.out / "datasheet_dem.png")
     except (PlotError, linearity.LinearityError) as error:
         print(f"datasheet plots: {error}", file=sys.stderr)
         return 1

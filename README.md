@@ -6,8 +6,9 @@ odisyn is a signed-weight synapse current DAC for the analog multiply-accumulate
  CODE[7:0] ->| input    |  D[18:0]  | 19 make-     | SWP, SWN  | odisyn_core            |-> IOUTP
  CLK ------->| register | --------> | before-break | --------> | 255 unit PMOS sources, |-> IOUTN
  RST_N ----->| + 2+2    |           | latches, open|           | 19 cascodes,           |
-             | decoder  |           | while CLK or |           | 19 switch pairs        |
-             +----------+           | RST_N is low |           +------------------------+
+ DEM ------->| decoder, |           | while CLK or |           | 19 switch pairs        |
+             | rotation |           | RST_N is low |           +------------------------+
+             +----------+
  IREF 10 uA ->| odisyn_bias: cascoded NMOS mirror 48:12 by RANGE, PMOS master, VBC diode |-> VBP, VBC
  RANGE ------>+--------------------------------------------------------------------------+
 ```
@@ -21,12 +22,13 @@ odisyn is a signed-weight synapse current DAC for the analog multiply-accumulate
 | RST_N | input | asynchronous reset, active low; the register clears and the latches turn transparent, so every cell steers to IOUTN whatever CLK does |
 | CODE[7:0] | input | unsigned weight code |
 | RANGE | input | 1 for the high range (1.5 uA LSB), 0 for the low range (0.375 uA LSB); static |
+| DEM | input | 1 rotates the unary cells by data-weighted averaging, 0 gives the plain thermometer; static |
 | IREF | input | 10 uA sunk by the bias generator from a source at VDD |
 | IOUTP, IOUTN | output | I+ and I-, each into the column, modelled as 1 kOhm in parallel with 1 pF, up to 0.38 V |
 
 ## Results
 
-The full characterisation is in the datasheet, `doc/datasheet.md`. The figures below come from the whole sign-off run `signoff run signoff/odisyn.toml` in `.ci/run` on a clean clone of commit 0342a47, over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples (seeds 1 to 5) at each of the three corners on the linearity rows and three at tt_1v20_27c on the model row. Every bench simulates the C-only extraction of the three drawn blocks, the core (`build/layout/odisyn_core.gds`), the retiming latch (`build/layout/odisyn_latch.gds`, 19 instances) and the bias generator (`build/layout/odisyn_bias.gds`). The kit inverters that drive the decoded lines in the benches and the routed logic's kit cells are the kit's schematics with its junction estimates. The logic runs through d_cosim in the ramp, settle and glitch benches, and as the flow's routed gates in the kit's cells in the power bench.
+The full characterisation is in the datasheet, `doc/datasheet.md`. The figures below come from the whole sign-off run `signoff run signoff/odisyn.toml` in `.ci/run` on a clean clone of commit 9dadd5f, over the corners tt_1v20_27c, ss_1v14_0c and ff_1v26_85c, with five mismatch samples (seeds 1 to 5) at each of the three corners on the linearity rows, three at tt_1v20_27c on the model rows, three at each corner on the DEM rows of the model and two at tt_1v20_27c and ss_1v14_0c on dem_agreement. Every bench simulates the C-only extraction of the three drawn blocks, the core (`build/layout/odisyn_core.gds`), the retiming latch (`build/layout/odisyn_latch.gds`, 19 instances) and the bias generator (`build/layout/odisyn_bias.gds`). The kit inverters that drive the decoded lines in the benches and the routed logic's kit cells are the kit's schematics with its junction estimates. The logic runs through d_cosim in the ramp, settle, glitch and dem benches, and as the flow's routed gates in the kit's cells in the power bench. DEM is held at 0 in every bench but the dem bench and the DEM parts of the power and glitch benches.
 
 The linearity, fsratio, noise and model benches hold no latches, because a latch's loop stops a DC sweep. There, and only there, B sources stand in for the latches, an exception to the rule that no ideal source stands between the IP's analog blocks. Each drives a switch gate from the code through the on-resistance of the latch driver that holds it, making before breaking between codes. A latch holds its gates at the rails at DC, so the stand-in is exact where these rows are judged, and at the same mismatch seed the linearity bench and the ramp through the real latches give the same INL within 0.001 LSB at tt_1v20_27c, low range, and within 0.0016 LSB at ss_1v14_0c, high range, at every code (`doc/notes/static-against-ramp.md`).
 
@@ -40,13 +42,19 @@ The linearity, fsratio, noise and model benches hold no latches, because a latch
 | fs_ratio, high to low full scale | 3.92 to 4.08 | 3.989 to 3.994 | every corner | extracted |
 | settling to 0.5 LSB after a full-scale step, from the switching CLK edge, high range | 15 ns | 9.03 ns | ss_1v14_0c | extracted |
 | range_change, full-scale error 1 us after RANGE moves | 0.5 LSB | below 0.025 LSB (printed 1.9e-4 LSB) | ss_1v14_0c | extracted |
-| power, high range, 50 MS/s | 1.3 mW | 0.794 mW, of which 0.054 mW in the register and decoder | tt_1v20_27c | extracted blocks and routed logic gates |
-| model_agreement, largest INL difference of the model against the transistors at the same seed | 0.1 LSB | 0.0037 to 0.0041 LSB (low range), 0.0012 to 0.0018 LSB (high range), 3 samples each | tt_1v20_27c | model and extracted |
+| power, high range, 50 MS/s | 1.3 mW | 0.852 mW, of which 0.113 mW in the register, decoder and rotation | tt_1v20_27c | extracted blocks and routed logic gates |
+| model_agreement, largest INL difference of the model against the transistors at the same seed | 0.1 LSB | 0.00002 to 0.00007 LSB (low range), 0.00027 to 0.00031 LSB (high range), 3 samples each | tt_1v20_27c | model and extracted |
+| model_full_scale (the project's own row), the model's I+ minus I- at codes 0 and 255 | 3% | 0.054% to 2.36%, 3 samples at each range | tt_1v20_27c | model with the extracted cells |
+| model_settling (the project's own row), the model's settling time against the transistors' | 0.5 ns | 0.039 ns (9.068 against 9.028 ns) | ss_1v14_0c | model and extracted |
+| dem_inl_low (the project's own row), max abs INL of the 15-update average, DEM on, low range | 0.25 LSB | 0.058 to 0.152 LSB, 3 samples at each of 3 corners | every corner | model with the extracted cells |
+| dem_dnl_high (the project's own row), max abs DNL of the 15-update average, DEM on, high range | 0.25 LSB | 0.038 to 0.091 LSB, 3 samples at each of 3 corners | every corner | model with the extracted cells |
+| dem_agreement (the project's own row), largest difference of a DEM level, model against the whole DAC | 0.1 LSB | 0.0010 to 0.0013 LSB, low range, 2 samples each | tt_1v20_27c, ss_1v14_0c | model and extracted |
+| dem_power (the project's own row), high range, 50 MS/s, code 127 held with DEM on | 1.3 mW | 0.791 mW | tt_1v20_27c | extracted blocks and routed logic gates |
 | inl_yield (stretch), share of 200 model arrays with max abs INL at or below 0.5 LSB, high range | 99% | 100% | tt_1v20_27c | model |
 | logic_bench, failures of the self-checking testbench around the model | 0 | 0 | | model and RTL |
-| logic_reset, unknown outputs after reset before any clock | 0 | 0 in the RTL and 0 in the routed gates | | RTL and routed gates in Icarus |
-| flow_setup_slack, slow and fast corners, 5% derate | 0 ns | 8.511 ns | | routed logic |
-| flow_hold_slack, slow and fast corners, 5% derate, D no earlier than 200 ps after CLK | 0 ns | 0.073 ns | | routed logic |
+| logic_reset, unknown outputs after reset before any clock and over six codes clocked in with DEM at 1 | 0 | 0 in the RTL and 0 in the routed gates | | RTL and routed gates in Icarus |
+| flow_setup_slack, slow and fast corners, 5% derate | 0 ns | 7.021 ns | | routed logic |
+| flow_hold_slack, slow and fast corners, 5% derate, D no earlier than 200 ps after CLK | 0 ns | 0.051 ns | | routed logic |
 | flow_violations, routing and KLayout DRC | 0 | 0 | | routed logic |
 | supply_drop (the project's own row), VDD pin to a unit source, full scale, high range | 0.5 mV | 0.137 to 0.170 mV | every corner | drawn wiring with the schematic core |
 | supply_spread (the project's own row), spread of that drop over the 255 unit sources | 0.1 mV | 0.045 to 0.064 mV | every corner | drawn wiring with the schematic core |
@@ -57,9 +65,13 @@ The linearity, fsratio, noise and model benches hold no latches, because a latch
 | glitch_down (the project's own row), 128 to 127 | 2 LSB ns | 0.141 and 0.091 LSB ns (tt_1v20_27c), 0.366 and 0.246 LSB ns (ss_1v14_0c) | tt_1v20_27c, ss_1v14_0c | extracted |
 | core_area (reported, not binding) | none | 16,988 um2 (153.9 um by 110.4 um) | | drawn core |
 
-range_change is printed as 1.9e-4 LSB, which is below the simulator's resolution (a relative tolerance of 1e-4 on the full scale, 0.025 LSB), so the figure is a bound of 0.025 LSB. Settling is counted from the CLK falling edge that moves the switches. From the rising edge that samples the code, the output is within 0.5 LSB after 19.03 ns, half a cycle later. The settle bench fits the tail of the full-scale step at ss_1v14_0c, high range, with an output time constant of 1.231 ns and a delay of 0.509 ns from the CLK falling edge to 2% of the step. The model keeps the 1.203 ns and 0.508 ns of the first drawn core, which it takes as constants.
+range_change is printed as 1.9e-4 LSB, which is below the simulator's resolution (a relative tolerance of 1e-4 on the full scale, 0.025 LSB), so the figure is a bound of 0.025 LSB. Settling is counted from the CLK falling edge that moves the switches. From the rising edge that samples the code, the output is within 0.5 LSB after 19.03 ns, half a cycle later. The settle bench fits the tail of the full-scale step at ss_1v14_0c, high range, with an output time constant of 1.231 ns and a delay of 0.509 ns from the CLK falling edge to 2% of the step. Its post script gives the model the time constant and dead time of that same step (1.240 ns from 5% to 0.1% of the step, and 0.485 ns), runs the model on the same steps and prints both settling times, which the row model_settling compares. No parameter of the model is typed in from another run.
+
+The model bench takes each cell's current and conductance from the extracted bias and core with both outputs held at 0 V and at 0.38 V, in the same deck and so the same mismatch as the loaded sweep that it predicts (`doc/notes/model-benches.md`). It runs at every corner and both ranges, three samples each, because the same run gives the DEM rows. The model's full scale moves with the bias mismatch, as the transistors' does, and reads up to 3.34% in one ff_1v26_85c sample at the low range, where model_full_scale does not judge it. The row judges the model row's samples at tt_1v20_27c, and the full_scale row of the specification judges the nominal circuit at every corner.
 
 The supply rows are judged on the schematic core with every unit source and switch drain on the resistor network of its drawn wiring, because the C-only extraction holds no wiring resistance (`doc/notes/supply-network.md`). The network takes the sheet and cut resistances of the kit's high-resistance extraction set, and each metal segment the temperature coefficient of its metal's sheet resistance from the SG13G2 Process Specification (section 2.13, 3,400 to 3,700 ppm/K) about 27 C, so the drop is largest at ff_1v26_85c. The cuts keep their resistance at every temperature, because the specification gives them no coefficient. The drops alone cause less than 0.001 LSB of INL and DNL at the high range.
+
+DEM mode rotates the 15 unary cells by data-weighted averaging, so that a column that integrates over a multiple of 15 updates sees the mean of the unary cells and none of their mismatch. Its figures, the ripple that each single update carries, its power and its glitch are in the datasheet (DEM mode). The averaged INL at the low range reads 0.058 to 0.152 LSB against 0.171 to 0.373 LSB for the same samples without DEM. With DEM the major carry toggled back and forth moves all 15 unary cells at every update, and the glitch bench's DEM part reads 1.76 to 3.83 LSB ns, which no row judges; the glitch rows judge the plain carry.
 
 The glitch rows read 0.09 to 0.54 LSB ns, against 0.03 to 0.13 LSB ns with the latch as a schematic. In the extraction of the drawn latch SWN falls about 10 ps before SWP and rises about 10 ps after it, so the two sides of a cell no longer move together (`doc/notes/glitch.md`). Every row keeps a margin of more than three times.
 
@@ -71,17 +83,18 @@ Each drawn block has its own configuration, and each ends in SIGNOFF PASS with z
 | `signoff/odisyn_latch.toml` | odisyn_latch | latch_skew on the extracted latch at ss_1v14_0c, 50 ps | 39.4 ps | 105.0 um2 (20.2 um by 5.2 um) |
 | `signoff/odisyn_bias.toml` | odisyn_bias | bias_ratio, the high-to-low ratio of a 16-unit replica cell on the extracted bias, 3.92 to 4.08 | 3.990 to 3.995 | 13,352 um2 (156.0 um by 85.6 um) |
 
-Seven faults are planted, each a patch that the sign-off applies to a copy of the project:
+Eight faults are planted, each a patch that the sign-off applies to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | unit_on_first_track | every unit's drain via on the first track of its row in the core's layout script | LVS of the core |
 | bias_unit_on_fixed_line | one switched mirror unit's drain on the fixed group's track in the bias's layout script | LVS of the bias |
 | range_switch_on | a range switch of the bias with its gate on VDD, in the bias's table, both views rebuilt | fs_ratio at every corner, and bias_ratio |
-| fault_circuit_model (mirror_unit_switched) | one of the 12 always-on mirror units wired to the switched group, in the bias's table, both views rebuilt; every low-range cell current of the model falls by a twelfth | fs_ratio at every corner, and bias_ratio |
+| fault_circuit_model (mirror_unit_switched) | one of the 12 always-on mirror units wired to the switched group, in the bias's table, both views rebuilt; every low-range cell current of the model falls by a twelfth | model_full_scale at the low range, and bias_ratio |
 | fault_logic (column_compare) | the decoder's column thermometer compared with >= in place of > | the logic testbench |
+| fault_rotation (dem_pointer_wrap) | the DEM pointer wrapped at 16 in place of 15 | the logic testbench (1,495 failures) |
 
-The two bias table faults are planted once in `signoff/odisyn.toml` and once more in `signoff/odisyn_bias.toml`, so the seven entries hold five slips.
+The two bias table faults are planted once in `signoff/odisyn.toml` and once more in `signoff/odisyn_bias.toml`, so the eight entries hold six slips. The logic bench holds a reference rotation of its own (`benches/rotation.sv`), which the reset test shares.
 
 The sign-off leaves antenna rules unjudged, so `make antenna` runs the kit's KLayout antenna deck on every drawn block (core, latch and bias) and fails on any result or on a report that cannot be read; `.ci/run` runs it, and it finds no result (`doc/notes/antenna.md`). The routed logic's KLayout DRC also reports 15 results of the die-level density and coverage rules (global density of Activ, GatPoly, Metal1 to Metal5 and TopMetal, and coverage over 800 um by 800 um windows). A 115 um block cannot meet them alone, so they are left to the fill of the die that holds the block, as the sign-off itself leaves density unjudged for a block that is not a finished tile. `flow/run.py` prints them as density_violations, which no row judges (`doc/notes/logic-flow.md`).
 
@@ -97,7 +110,7 @@ The sigma of the high-range full scale is 0.89% and that of the ratio 0.020 over
 
 The linearity bench over 30 mismatch samples a corner on seeds that CI does not draw (`make mismatch` at commit fddb908) gave a worst INL of 0.513 LSB (low range) and a worst DNL of 0.210 LSB (high range) on the extracted blocks, as `doc/notes/mismatch.md` records with the mean and sigma of each corner. The shortest bench of each block met every row at the four crossings of the supply and temperature ranges with the process corners (`make crossings` at commit fddb908, `doc/notes/crossings.md`).
 
-`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit 0342a47) built everything, passed 154 tests and ended in SIGNOFF PASS on all four configurations, with the figures of the tables above, in 15 min 8 s on the 8-core machine, against the aim of 30 minutes. The four sign-off runs, started side by side, took 687 s of wall time, and the CPU of every process that CI waited for added up to 89.7 CPU minutes (88.7 user and 1.1 system). Each ramp took 56,551 to 57,909 transient iterations, a count that does not depend on the machine, against 65,127 at tt_1v20_27c, high range, with the two latch sizes and the schematic bias. The longest ramp took 627 s there, and a machine of the same kind that runs the kit's MOS model at half the speed would take about twice as long for each run (`doc/notes/bench-cpu.md`).
+`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit 9dadd5f) built everything, passed 190 tests and ended in SIGNOFF PASS on all four configurations, with the figures of the tables above, in 18 min 47 s on the 8-core machine, against the aim of 30 minutes. The four sign-off runs, started side by side, took 895 s of wall time, and the CPU of every process that CI waited for added up to 111.3 CPU minutes (110.1 user and 1.2 system), against 89.7 before the DEM mode. Each ramp took 56,551 to 57,909 transient iterations, a count that does not depend on the machine and that DEM at 0 leaves as it was, against 65,127 at tt_1v20_27c, high range, with the two latch sizes and the schematic bias. The longest ramp took 611 s there, and a machine of the same kind that runs the kit's MOS model at half the speed would take about twice as long for each run (`doc/notes/bench-cpu.md`).
 
 The ramp at tt_1v20_27c, read at the end of each code's cycle, is plotted below (`make`, commit fddb908). Its INL without mismatch stays within 0.002 LSB.
 
@@ -150,7 +163,7 @@ It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, V
 | Command | Does |
 |---|---|
 | `make build` | installs the pinned Python packages, builds the logic's d_cosim library from the SystemVerilog, writes the core and bias netlists and the sizing tables from their generators, draws the core with its supply network, the latch and the bias, and runs the logic through the OpenROAD flow (`make flow`) into `build/flow`, with its routed netlist in SPICE |
-| `make test` | the project's tests (pytest): the INL/DNL extractor, the logic under d_cosim, the model and its bench's arithmetic, the gate netlist converter, the datasheet's plot script, the wiring's resistor writer and the supply bench's arithmetic, the glitch arithmetic, the gradient scripts of the core and the bias, and the antenna check |
+| `make test` | the project's tests (pytest): the INL/DNL extractor, the logic under d_cosim, the model and its bench's arithmetic, the gate netlist converter, the datasheet's plot script, the wiring's resistor writer and the supply bench's arithmetic, the glitch and dem arithmetic, the gradient scripts of the core and the bias, and the antenna check |
 | `make` | the ramp at tt_1v20_27c at both ranges, then `doc/ramp_high_tt.png` and `doc/ramp_low_tt.png` |
 | `make layout` | `build/layout/odisyn_core.gds` with its supply network `build/layout/odisyn_core_supply.spice`, `build/layout/odisyn_latch.gds`, `build/layout/odisyn_bias.gds`, and their plots `doc/odisyn_core_layout.png`, `doc/odisyn_latch_layout.png` and `doc/odisyn_bias_layout.png` |
 | `make antenna` | the kit's KLayout antenna deck on the GDS of every drawn block, failing on any result or on a report that cannot be read |
@@ -166,12 +179,12 @@ It also needs ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT/ihp-sg13g2`, V
 
 | Block | File | Contents |
 |---|---|---|
-| odisyn_logic | `rtl/odisyn_logic.sv` | 8-bit input register and 2+2 row-column thermometer decoder; run in ngspice through d_cosim and Verilator (`rtl/odisyn_logic_cosim.sv`, `spice/odisyn_logic_cosim.spice`) in the ramp, settle and glitch benches, and as its routed gate netlist in the kit's cells in the power bench |
+| odisyn_logic | `rtl/odisyn_logic.sv` | 8-bit input register, 2+2 row-column thermometer decoder and the DEM rotation with its 4-bit pointer; run in ngspice through d_cosim and Verilator (`rtl/odisyn_logic_cosim.sv`, `spice/odisyn_logic_cosim.spice`) in the ramp, settle, glitch and dem benches, and as its routed gate netlist in the kit's cells in the power bench |
 | odisyn_latch | `spice/odisyn_latch.spice`; drawn by `layout/odisyn_latch.py` | make-before-break retiming latch with its switch drivers, one size for all 19 cells |
 | odisyn_core | `spice/odisyn_core.spice`, written by `spice/odisyn_core.py`; drawn by `layout/odisyn_core.py` | 255 unit sources as separate instances and a spare, 19 cascodes, 19 switch pairs |
 | odisyn_bias | `spice/odisyn_bias.spice`, written by `spice/odisyn_bias.py`; drawn by `layout/odisyn_bias.py` from the same table | cascoded NMOS mirror from IREF whose ratio 48:12 RANGE switches in the drains, cascoded PMOS master of 64 units (VBP), VBC diode with a current that RANGE switches too; every unit an instance of its own |
-| odisyn | `spice/odisyn.spice` | top level joining the three analog blocks, with an estimate of 4 fF for each switch gate line between a latch and the core, which no block's extraction holds |
-| odisyn_model | `rtl/odisyn_model.sv` | real-number model of the whole DAC for Icarus Verilog, fed from the transistors by the model bench |
+| odisyn | `spice/odisyn.spice` | top level joining the three analog blocks, with an estimate of 4 fF for each switch gate line between a latch and the core, which no block's extraction holds; it holds no logic, so DEM is a pin of the logic's d_cosim subcircuit and routed gates, which the benches place beside it (`benches/whole_dac.inc`) |
+| odisyn_model | `rtl/odisyn_model.sv` | real-number model of the whole DAC for Icarus Verilog, with DEM, fed from the transistors by the model bench and the settle bench; `benches/model_run.sv` runs it over a schedule of codes |
 | flow | `flow/` | OpenROAD flow of odisyn_logic for the ihp-sg13g2 platform, its constraints and its sign-off timing (`doc/notes/logic-flow.md`) |
 
 The unit source is 2.5u/4.5u. At the low range, where its gm/ID is highest, it gives sigma(I)/I of 0.899% at tt_1v20_27c and 0.945% at ss_1v14_0c against bounds of 0.91% and 1.0%, and its VDSAT at the high range is 0.22 V at ss_1v14_0c against 0.24 V (`python3 sizing/unit.py`, from the tables of `python3 sizing/tables.py`). A Monte Carlo of 2,000 arrays with that unit puts the 99th percentile of max abs INL at 0.47 LSB at tt and 0.50 LSB at ss, low range (`python3 sizing/montecarlo.py`).

@@ -8,8 +8,9 @@ The array is segmented 4+4. Fifteen unary cells of 16 LSB follow a 2+2 row-colum
  CODE[7:0] ->| input    |  D[18:0]  | 19 make-     | SWP, SWN  | odisyn_core            |-> IOUTP
  CLK ------->| register | --------> | before-break | --------> | 255 unit PMOS sources, |-> IOUTN
  RST_N ----->| + 2+2    |           | latches, open|           | 19 cascodes,           |
-             | decoder  |           | while CLK or |           | 19 switch pairs        |
-             +----------+           | RST_N is low |           +------------------------+
+ DEM ------->| decoder, |           | while CLK or |           | 19 switch pairs        |
+             | rotation |           | RST_N is low |           +------------------------+
+             +----------+
  IREF 10 uA ->| odisyn_bias: cascoded NMOS mirror 48:12 by RANGE, PMOS master, VBC diode |-> VBP, VBC
  RANGE ------>+--------------------------------------------------------------------------+
 ```
@@ -24,6 +25,7 @@ The array is segmented 4+4. Fifteen unary cells of 16 LSB follow a 2+2 row-colum
 | RST_N | input | asynchronous reset, active low; the register clears and the latches turn transparent, so every cell steers to IOUTN |
 | CODE[7:0] | input | unsigned weight code, sampled on the rising edge of CLK |
 | RANGE | input | 1 for the high range, 0 for the low range; static, not synchronised |
+| DEM | input | 1 rotates the 15 unary cells by data-weighted averaging (DEM mode), 0 gives the plain thermometer; static, not synchronised |
 | IREF | input | 10 uA reference current, sunk from a source at VDD |
 | IOUTP | output | I+, into the excitatory column line |
 | IOUTN | output | I-, into the inhibitory column line |
@@ -49,9 +51,9 @@ CODE is sampled on the rising edge of CLK. The decoded lines reach the retiming 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | CLK frequency | | | 50 | 50 | MHz | specification |
-| CODE setup time to CLK rising | slow and fast corners, 5% derate | 0.006 | | | ns | flow, routed gates |
-| CODE hold time after CLK rising | slow and fast corners, 5% derate | 0.072 | | | ns | flow, routed gates |
-| decoded lines, earliest change after CLK rising | fast corner, 5% derate | 0.273 | | | ns | flow, routed gates |
+| CODE and DEM setup time to CLK rising | slow and fast corners, 5% derate | 0.511 | | | ns | flow, routed gates |
+| CODE and DEM hold time after CLK rising | slow and fast corners, 5% derate | 0.131 | | | ns | flow, routed gates |
+| decoded lines, earliest change after CLK rising | fast corner, 5% derate | 0.251 | | | ns | flow, routed gates |
 | latch closing after CLK rising | 21 ps at ff_1v26_85c, 39 ps at ss_1v14_0c | | | 39 | ps | latch bench, extracted latch |
 | switch gate delay after CLK falling, 19 cells | ss_1v14_0c | 221 | | 312 | ps | latch bench, extracted latch |
 | skew of one switch gate edge over the 19 cells, worst of the four edges | ss_1v14_0c (limit 50 ps) | | | 39.4 | ps | latch bench, extracted latch |
@@ -59,13 +61,13 @@ CODE is sampled on the rising edge of CLK. The decoded lines reach the retiming 
 | output start after the sampling edge | ss_1v14_0c, high range | | 10.51 | | ns | settle bench, extracted |
 | output within 0.5 LSB after the sampling edge (latency), full-scale step | ss_1v14_0c, high range | | | 19.03 | ns | settle bench, extracted |
 
-The flow figures come from `flow/run.py` (the `flow` bench of the whole sign-off run), which times the routed block in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell views, which enclose the operating conditions. CODE is constrained to arrive between 0.5 ns and 4.0 ns after CLK rises, and each decoded line is loaded with 10 fF, one latch input and its wiring. The earliest change of a decoded line is the flow's minimum output delay of 200 ps plus its hold slack. The latency figures add the half cycle from the sampling edge to the falling edge (10 ns at 50 MHz) to the delay and the settling time that the settle bench measures from the falling edge. The settling row of the specification (15 ns) counts from that falling edge. The latch figures come from the latch bench of the whole run at ss_1v14_0c and ff_1v26_85c.
+The flow figures come from `flow/run.py` (the `flow` bench of the whole sign-off run), which times the routed block in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell views, which enclose the operating conditions. CODE and DEM are constrained to arrive between 0.5 ns and 4.0 ns after CLK rises, and each decoded line is loaded with 10 fF, one latch input and its wiring. The earliest change of a decoded line is the flow's minimum output delay of 200 ps plus its hold slack. The latency figures add the half cycle from the sampling edge to the falling edge (10 ns at 50 MHz) to the delay and the settling time that the settle bench measures from the falling edge. The settling row of the specification (15 ns) counts from that falling edge. The latch figures come from the latch bench of the whole run at ss_1v14_0c and ff_1v26_85c.
 
 RST_N clears the register and opens the latches whatever CLK does. Every switch gate reaches its code 0 level 0.37 ns (ss_1v14_0c) and 0.21 ns (ff_1v26_85c) after RST_N falls with CLK held high (`make resetlatch` on the design of commit fddb908, extracted blocks). RANGE is static. After it changes, the full scale is within 0.5 LSB of its final value after 1 us.
 
 ## Electrical characteristics
 
-Each figure names its source: the real-number model, the schematic, or the extracted layout (C-only extraction of the drawn core, latch and bias, with the routed logic's kit cells and the benches' kit inverters as the kit's schematics). Unless its row says otherwise, a figure comes from the bench named in the last column in the whole sign-off run `signoff run signoff/odisyn.toml` of `.ci/run` on a clean clone of commit 0342a47, with five mismatch samples a corner on the linearity rows and three on the model row. The 30-sample rows come from `make mismatch`, and the noise from the command in its section, both on the design of commit fddb908.
+Each figure names its source: the real-number model, the schematic, or the extracted layout (C-only extraction of the drawn core, latch and bias, with the routed logic's kit cells and the benches' kit inverters as the kit's schematics). Unless its row says otherwise, a figure comes from the bench named in the last column in the whole sign-off run `signoff run signoff/odisyn.toml` of `.ci/run` on a clean clone of commit 9dadd5f, with five mismatch samples a corner on the linearity rows, three on the model rows and two on the dem row. The 30-sample rows come from `make mismatch`, and the noise from the command in its section, both on the design of commit fddb908.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -89,16 +91,19 @@ Each figure names its source: the real-number model, the schematic, or the extra
 | VDD drop from the pin to a unit source, full scale | every corner, high range | | | 0.170 | mV | drawn wiring with the schematic core, supply |
 | spread of that drop over the 255 unit sources | every corner, high range | | | 0.064 | mV | drawn wiring with the schematic core, supply |
 | output wiring drop from the pin to a switch drain, full scale | every corner, high range | | | 0.73 | mV | drawn wiring with the schematic core, supply |
-| supply power | tt_1v20_27c, high range, 50 MS/s, codes 0 and 255 in turn (limit 1.3 mW) | | 0.794 | | mW | extracted blocks and routed logic gates, power |
-| unit output conductance | tt_1v20_27c, high range, low range | | 0.133 to 0.141, 0.014 to 0.016 | | nS | extracted, model |
+| supply power | tt_1v20_27c, high range, 50 MS/s, codes 0 and 255 in turn (limit 1.3 mW) | | 0.852 | | mW | extracted blocks and routed logic gates, power |
+| supply power, DEM on | tt_1v20_27c, high range, 50 MS/s, code 127 held (limit 1.3 mW) | | 0.791 | | mW | extracted blocks and routed logic gates, power |
+| unit output conductance, outputs held at 0 V and 0.38 V | tt_1v20_27c, high range, low range, 3 samples each | | 0.130 to 0.139, 0.0136 to 0.0150 | | nS | extracted, model |
 | output noise density at 1 MHz, code 255 | every corner, high range, low range | | 62.0, 19.2 | | pA/sqrt(Hz) | extracted, noise, an estimate |
 | output noise, 1 kHz to 25 MHz, code 255 | every corner, high range, low range | | 131.9, 42.7 | 134.6, 42.9 | nA rms | extracted, noise, an estimate |
-| model INL against the transistors, same seed | tt_1v20_27c, both ranges, 3 samples each (limit 0.1 LSB) | | | 0.0041 | LSB | model and extracted, model |
+| model INL against the transistors, same seed | tt_1v20_27c, both ranges, 3 samples each (limit 0.1 LSB) | | | 0.0003 | LSB | model and extracted, model |
+| model full-scale error against 382.5 uA and 95.6 uA | tt_1v20_27c, both ranges, 3 samples each (limit 3%) | | | 2.36 | % | model, model |
+| model settling time against the transistors' (9.068 ns against 9.028 ns) | ss_1v14_0c, high range (limit 0.5 ns) | | | 0.039 | ns | model and extracted, settle |
 | INL yield, max abs INL at or below 0.5 LSB | tt_1v20_27c, high range, 200 model arrays (stretch, at least 99%) | | 100 | | % | model, modelyield |
 | INL yield of the same bound, analytic | unit sigma(I)/I 0.527% | | 99.70 | | % | model, modelyield |
-| failures of the logic testbench | both ranges (limit 0) | | 0 | | | model and RTL, logic |
-| unknown outputs after reset before any clock | RTL and routed gates (limit 0) | | 0 | | | RTL and routed gates, reset |
-| setup and hold slack of the routed logic | slow and fast corners, 5% derate (limit 0) | 8.511, 0.073 | | | ns | routed gates, flow |
+| failures of the logic testbench | both ranges, DEM at 0 and 1 (limit 0) | | 0 | | | model and RTL, logic |
+| unknown outputs after reset, before any clock and over six codes with DEM at 1 | RTL and routed gates (limit 0) | | 0 | | | RTL and routed gates, reset |
+| setup and hold slack of the routed logic | slow and fast corners, 5% derate (limit 0) | 7.021, 0.051 | | | ns | routed gates, flow |
 | routing and DRC violations of the routed logic | (limit 0) | | 0 | | | routed layout, flow |
 
 The range change reads 1.9e-4 LSB, below the simulator's resolution on the full scale (a relative tolerance of 1e-4, 0.025 LSB), so it is given as a bound. The supply rows leave the C-only extraction aside and solve the drawn wiring as resistors, with the kit's high-resistance set and the metals' temperature coefficients, with every unit source and switch drain of the schematic core on its node.
@@ -131,16 +136,45 @@ RANGE falls at 1 us and rises at 6 us, with code 255 held, at ss_1v14_0c on the 
 
 ![Range change](datasheet_range.png)
 
+## DEM mode
+
+With DEM at 1 the logic rotates the 15 unary cells by data-weighted averaging. A pointer p from 0 to 14 selects the unary cells p, p+1, ..., p+n-1 (mod 15) for a unary count n = CODE[7:4], and after each update p becomes (p + n) mod 15. The binary cells are not rotated. The pointer sits in the register stage with the code, so the latency and the latch timing are those of the plain thermometer. RST_N clears the pointer, and DEM at 0 holds it at 0, which gives the plain thermometer exactly. DEM is static. It may change between updates, and the rotation then starts from the pointer that the last update left.
+
+Over 15 updates of a held code every unary cell is on exactly n times, so the average current carries the mean of the unary cells and none of their mismatch, and the INL of the average is left to the binary cells. For n sharing a factor with 15 the same holds over 15/gcd(n, 15) updates. The figures of this section hold for a column that integrates over a multiple of 15 updates. Each single update still carries the unary mismatch, so the column sees a ripple at 50 MS/s divided by 15/gcd(n, 15) (3.33 MHz for n = 1, 2, 4, 7, 8, 11, 13 and 14, 10 MHz for n = 3, 6, 9 and 12, and 16.7 MHz for n = 5 and 10), of the size of the unary mismatch.
+
+| Parameter | Conditions | DEM at 0 | DEM at 1 | Unit | Source |
+|---|---|---|---|---|---|
+| max abs INL, 15-update average | every corner, low range, 3 samples each (limit 0.25 LSB with DEM) | 0.171 to 0.373 | 0.058 to 0.152 | LSB | model with the sample's extracted cells, model |
+| max abs DNL, 15-update average | every corner, high range, 3 samples each (limit 0.25 LSB with DEM) | 0.087 to 0.157 | 0.038 to 0.091 | LSB | model with the sample's extracted cells, model |
+| peak-to-peak ripple of I+ minus I- over 15 updates, worst code | every corner, low range, 3 samples each | | 0.29 to 0.69 | LSB | model, model |
+| the same | every corner, high range, 3 samples each | | 0.17 to 0.39 | LSB | model, model |
+| largest difference of a DEM level, model fed with the run's cell currents against the transistors | tt_1v20_27c and ss_1v14_0c, low range, 2 samples each (limit 0.1 LSB) | | 0.0013 | LSB | extracted, dem |
+| error of code 117 against the endpoint line, plain level and 15-update average | tt_1v20_27c and ss_1v14_0c, low range, 2 samples each | 0.034 to 0.151 | -0.024 to 0.059 | LSB | extracted, dem |
+| peak-to-peak ripple of code 117 (n = 7) | the same | | 0.27 to 0.65 | LSB | extracted, dem |
+| supply power | tt_1v20_27c, high range, codes 0 and 255 in turn, or 127 held with DEM | 0.852 | 0.791 | mW | extracted blocks and routed logic gates, power |
+| glitch area at the major carry, 127 and 128 in turn, worst direction | tt_1v20_27c, high and low range | 0.380, 0.410 | 2.03, 2.08 | LSB ns | extracted, glitch |
+| the same | ss_1v14_0c, high and low range | 0.485, 0.535 | 3.14, 3.83 | LSB ns | extracted, glitch |
+
+The figures come from the whole sign-off run of commit 9dadd5f. The rows dem_inl_low and dem_dnl_high run the model bench at every corner, both ranges, with the cells that it measures on the extracted bias and core of each sample, and hold every code 0 to 255 for 15 updates with DEM at 1. The DEM column of the first two lines is that average, and the plain column is the same model with DEM at 0, whose INL meets the transistors' within 0.0003 LSB. At every sample the average has the lower INL, by 0.059 to 0.30 LSB at the low range. The dem bench runs the whole DAC with its logic and latches in one transient: plain codes that give each cell's current, then code 117 (n = 7) held for 15 updates and code 90 (n = 5) for two periods of 3, with DEM at 1. For code 90 the average and the plain level both lie within 0.055 LSB of the endpoint line, DEM lowers the largest error over the codes, not the error of every code.
+
+The plot gives the sample with the largest plain INL of the DEM rows' runs, ss_1v14_0c, low range, sample 1: the transistors' INL with DEM at 0, the INL of the model's 15-update average with DEM at 1 on the cells measured in the same run, and the ripple of each code over its 15 updates. The ripple is largest for n = 6 to 9 and vanishes at n = 0 and 15.
+
+![INL with and without DEM, and the ripple](datasheet_dem.png)
+
+DEM raises the glitch at a carry that toggles, because 127 and 128 in turn with DEM select disjoint unary cells (p and p + 7), so every update moves all 15 unary cells and the binary ones, 255 units against 31 in the plain carry. The glitch rows of the specification judge the plain carry. A held code with DEM moves up to 2n unary cells each update, and draws less power than the plain pattern of the power row, in which every cell switches every update.
+
 ## Power by block
 
-The power bench runs the whole DAC at tt_1v20_27c, high range, with codes 0 and 255 in turn at 50 MS/s, so that every cell switches every cycle, and averages the supply current over four periods of that pattern, 160 ns from 140 ns on, which read the same as fifty periods within 0.0003 mW. The register and decoder are the flow's routed gate netlist in the kit's transistor cells, on a supply of their own. The array's share is the current that leaves through IOUTP and IOUTN, and the rest goes to the bias generator (with the 10 uA reference), the 19 latches and their switch drivers (the power bench of the whole sign-off run).
+The power bench runs the whole DAC at tt_1v20_27c, high range, with codes 0 and 255 in turn at 50 MS/s, so that every cell switches every cycle, and averages the supply current over four periods of that pattern, 160 ns from 140 ns on, which read the same as fifty periods within 0.0003 mW. The same transient then holds code 127 with DEM at 1, so that every update turns 7 unary cells off and 7 on, and averages over one rotation of 15 updates, 300 ns from 340 ns on. Each unary line is high for 0.464 to 0.469 of that window, against 7/15. The register and decoder are the flow's routed gate netlist in the kit's transistor cells, on a supply of their own. The array's share is the current that leaves through IOUTP and IOUTN, and the rest goes to the bias generator (with the 10 uA reference), the 19 latches and their switch drivers (the power bench of the whole sign-off run).
 
-| Block | Power | Share |
+| Block | DEM at 0, codes 0 and 255 in turn | DEM at 1, code 127 held |
 |---|---|---|
-| source array, 255 units | 0.461 mW | 58% |
-| bias generator, latches and switch drivers | 0.279 mW | 35% |
-| register and decoder, 62 routed cells | 0.054 mW | 7% |
-| odisyn, total (limit 1.3 mW) | 0.794 mW | |
+| source array, 255 units | 0.461 mW | 0.461 mW |
+| bias generator, latches and switch drivers | 0.279 mW | 0.261 mW |
+| register, decoder and rotation, 224 routed cells | 0.113 mW | 0.070 mW |
+| odisyn, total (limit 1.3 mW) | 0.852 mW | 0.791 mW |
+
+The register, decoder and rotation draw twice what the register and decoder drew alone (0.054 mW in 62 cells), because the 0 and 255 pattern still passes through the four rotation stages and the pointer's four flip-flops are clocked with the code's eight.
 
 The 19 latches alone take 133 uW at tt_1v20_27c with every line toggling every cycle, 7.2 uW for the latch of a unary cell (latch bench, schematic latch, `doc/notes/latch.md`).
 
@@ -163,27 +197,29 @@ In the band up to half the update rate, the estimate is 0.09 LSB rms at the high
 | odisyn_core, drawn | 16,988 um2 (153.9 um by 110.4 um) | `layout/odisyn_core.py`, the core_area row of the whole run |
 | odisyn_bias, drawn | 13,352 um2 (156.0 um by 85.6 um) | `layout/odisyn_bias.py`, `signoff/odisyn_bias.toml` |
 | odisyn_latch, drawn | 105.0 um2 (20.2 um by 5.2 um) a latch, 1,996 um2 for the column of 19 | `layout/odisyn_latch.py`, `signoff/odisyn_latch.toml` |
-| odisyn_logic, routed | 855 um2 of cells in a core of 5,988 um2, on a die of 114.8 um by 114.8 um | `flow/run.py` |
+| odisyn_logic, routed, with the DEM rotation | 2,620 um2 of 224 cells in a core of 23,224 um2, on a die of 188.9 um by 188.9 um | `flow/run.py` (`make flow`, its `6_report.json`) |
 
 The blocks are drawn apart, and no total is given until the macro joins them. The logic is placed at 10% utilisation, because the stock power grid of the flow needs a wider core than a denser placement gives (`doc/notes/logic-flow.md`).
 
 ## Real-number model
 
-`rtl/odisyn_model.sv` models the whole DAC for system simulation in Icarus Verilog. It holds the register and decoder (`odisyn_logic` itself), the retiming latches, and the 19 cells with a current I0 and an output conductance G each, at each range. A cell steered to an output gives I0 - G V into it, and V is the current times the 1 kOhm load, so each output carries
+`rtl/odisyn_model.sv` models the whole DAC for system simulation in Icarus Verilog. It holds the register, decoder and rotation (`odisyn_logic` itself, with DEM), the retiming latches, and the 19 cells with a current I0 and an output conductance G each, at each range. A cell steered to an output gives I0 - G V into it, and V is the current times the 1 kOhm load, so each output carries
 
 I = sum(I0) / (1 + R sum(G))
 
-over the cells steered to it. Both outputs move toward that value one switching delay after the latches open, with a single time constant. The delay (0.508 ns) and the time constant (1.203 ns) are those of the settle bench on the first drawn core at ss_1v14_0c, typed in as constants, while the settle bench now reads 0.509 ns and 1.231 ns. The unit output conductance (0.133 to 0.141 nS at the high range and 0.014 to 0.016 nS at the low range) is that of the model bench at tt_1v20_27c.
+over the cells steered to it. Both outputs move toward that value one switching delay after the latches open, with a single time constant. With both at 0, the outputs take their static values at each switching, which is how the model, yield and dem benches run it. No parameter is typed in from another run: every one is set by the bench that compares the model with the transistors.
 
 | Parameter | Name in the model | Default | Set by |
 |---|---|---|---|
-| cell current at 0 V, per range | current[RANGE][cell] | weight times 1.5 uA or 0.375 uA | the model bench, from the transistors |
-| cell output conductance, per range | conductance[RANGE][cell] | weight times the unit conductance | the model bench, from the transistors |
-| output time constant | TAU_NS | 1.203 | settle bench |
-| switching delay after the CLK falling edge | DELAY_NS | 0.508 | settle bench |
-| update step | STEP_NS | 0.05 | |
+| cell current at 0 V, per range | current[RANGE][cell] | weight times 1.5 uA or 0.375 uA | the model bench, from the transistors of the sample |
+| cell output conductance, per range | conductance[RANGE][cell] | 0 | the model bench, from the transistors of the sample |
+| output time constant | TAU_NS | 0 | the settle bench's full-scale step |
+| switching delay after the CLK falling edge | DELAY_NS | 0 | the settle bench's full-scale step |
+| update step while settling | STEP_NS | 0.05 | |
 
-The model bench (`benches/model.py agreement`) runs one ngspice sweep of the extracted bias and core at the sample's seed. From it, it takes each cell's current from codes 1, 2, 4, 8 and 16 k, the unit output conductance from the full-scale current with the load in place and shorted, and the transistors' INL. It then runs the model on those parameters and prints the largest INL difference at any code. In the whole sign-off run the largest difference was 0.0041 LSB at the low range and 0.0018 LSB at the high range, over three samples each at tt_1v20_27c, against the transistors' own INL of 0.190 to 0.354 LSB and 0.114 to 0.198 LSB.
+The model bench (`benches/model.py agreement`) runs one ngspice deck of the extracted bias and core at the sample's seed, so every measurement sees the same mismatch. The deck sweeps every code into the 1 kOhm loads for the transistors' INL, and then shorts the loads and holds both outputs at 0 V and at 0.38 V. Each cell's current comes from the held outputs at codes 1, 2, 4, 8 and 16 k, taken against code 0 on both sides, so that the leakage of the off switches stays out, and its conductance from the fall in that current from 0 V to 0.38 V. The model thus predicts the loaded sweep from measurements that are not that sweep. In the whole sign-off run it met the transistors' INL within 0.00007 LSB at the low range and 0.00031 LSB at the high range, three samples each at tt_1v20_27c, against their own INL of 0.190 to 0.354 LSB and 0.114 to 0.197 LSB. The same run prints the model's own full-scale error against 382.5 uA and 95.6 uA, 0.054% to 2.36% at tt_1v20_27c, where the row model_full_scale judges it. The bias mismatch moves every cell together, and one ff_1v26_85c sample at the low range, which the DEM rows run, reads 3.34% (the full_scale row of the specification judges the nominal circuit at every corner). The circuit fault fault_circuit_model moves one of the 12 always-on mirror units to the switched group, and the model's full-scale error at the low range then reads 6 to 8% (`doc/notes/model-benches.md`).
+
+The settle bench gives the model its time constant and delay from its own full-scale step at ss_1v14_0c, high range: the time constant from the log slope of the tail between 5% and 0.1% of the step (1.240 ns), and the delay from the 2% point less the single pole's own 2% time (0.485 ns). The model, run on the same steps with those values, settles to 0.5 LSB 9.068 ns after the switching edge, against 9.028 ns for the transistors, a difference of 0.039 ns against the 0.5 ns of the row model_settling.
 
 The yield bench (`benches/model.py yield`) measures the unit's gm/ID on a replica unit at the corner's bias and the output conductance in one ngspice run, computes the unit's sigma(I)/I from the kit's four mismatch terms, and draws 200 model arrays from it at the high range. At tt_1v20_27c the replica's gm/ID is 7.47, which gives a unit sigma(I)/I of 0.527%. All 200 arrays have a max abs INL at or below 0.5 LSB, with a median of 0.147 LSB and a 99th percentile of 0.280 LSB. The INL-yield bound, read backwards for the same unit sigma (a limit of 0.25 unit steps against 16 times the unit sigma), gives 99.70%, so the bound is conservative, as it was when the unit was sized.
 
@@ -205,4 +241,4 @@ The bias (`layout/odisyn_bias.py`, `signoff/odisyn_bias.toml`) is drawn from the
 
 ![The drawn bias](odisyn_bias_layout.png)
 
-The plots of this datasheet are written by `make datasheet-plots` (`tools/datasheet_plots.py`) from the folders of the whole sign-off run and of `make mismatch` (`make datasheet-plots`, here with `--runs` on the whole run of commit fddb908).
+The plots of this datasheet are written by `make datasheet-plots` (`tools/datasheet_plots.py`) from the folders of the whole sign-off run and of `make mismatch` (`make datasheet-plots`, here with `--runs` on a whole sign-off run of the design of commit 9dadd5f, whose figures equal those of the clean-clone run, and `--mismatch` on `make mismatch` of commit fddb908).

@@ -1,5 +1,28 @@
 # Bench CPU time
 
+## With the DEM mode
+
+`.ci/run` on a clean clone with an empty HOME at commit 9dadd5f took 18 min 47 s of wall time on the 8-core machine, of which 895 s were the four sign-off runs side by side. The CPU of every process that it waited for added up to 110.1 minutes of user time and 1.2 minutes of system time, against 89.7 minutes before the DEM mode. The ramps took 56,551 to 57,909 transient iterations, the same counts as before, because DEM at 0 leaves the decoded lines exactly as they were. The longest run of each bench, from its deck or command to its last output file, with eight runs at a time:
+
+| Bench | Runs | Longest run | Before the DEM mode | minutes |
+|---|---|---|---|---|
+| ramp | 6 | 611 s | 627 s | 70 |
+| power | 1 | 263 s | 76 s | 27 |
+| settle | 1 | 150 s | 144 s | 18 |
+| dem | 4 | 131 s | | 14 |
+| glitch | 4 | 86 s | 44 s | 9 |
+| flow | 1 | 84 s | 53 s | 9 |
+| model | 18 | 41 s | 33 s | 6 |
+| rangestep | 1 | 35 s | 32 s | 4 |
+| linearity | 30 | 29 s | 25 s | 7 |
+| latch | 3 | 21 s | 22 s | 4 |
+| modelyield | 1 | 17 s | 55 s | 8 |
+| supply | 3 | 16 s | 15 s | 3 |
+| fsratio | 3 | 14 s | 14 s | 2 |
+| logic | 1 | 1 s | 21 s | 3 |
+
+Each `minutes` is at least six times the longest run, three times the run on a machine that runs the kit's MOS model at half this speed. The power bench runs the plain pattern and then 300 ns of code 127 with DEM in the same transient, on the routed logic of 224 cells in place of 62. The model bench runs at every corner and both ranges, three samples each, because the DEM rows take their figures from the same run a sample; its static model no longer steps time, which took the yield bench from 55 s to 17 s. Each dem run takes 12,105 to 12,437 transient iterations. The glitch bench doubled with its DEM part, which turns the pointer once and reads four more transitions.
+
 ## With the core, latch and bias extracted
 
 `.ci/run` on a clean clone with an empty HOME at commit 0342a47, with every bench on the extraction of the three drawn blocks and the four configurations started side by side, took 15 min 8 s of wall time on the 8-core machine, of which 687 s were the sign-off. The CPU of every process that it waited for (bash's `times`, which `.ci/run` prints) added up to 88.7 minutes of user time and 1.1 minutes of system time, the build, the tests and the four sign-off runs together. The longest run of each bench in that run, from its deck to its last output file, with eight runs at a time:
