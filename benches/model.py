@@ -519,12 +519,14 @@ def model_step(folder, tau_ns, delay_ns, high):
 
 
 def deck_settling(folder):
-    """The settle bench's own settling_ns, when its log is there to read."""
+    """The settle bench's own settling_ns, from its log."""
     log = folder / "run.log"
     if not log.exists():
-        return None
+        raise ModelBenchError(f"{log}: no such file")
     found = re.findall(r"^settling_ns\s*=\s*(\S+)", log.read_text(errors="replace"), re.MULTILINE)
-    return float(found[-1]) if found else None
+    if not found:
+        raise ModelBenchError(f"{log}: no settling_ns line")
+    return float(found[-1])
 
 
 def step(path):
@@ -537,7 +539,7 @@ def step(path):
     delay_ns = max(delay for _, _, delay in transistor)
 
     deck_ns = deck_settling(path.parent)
-    if deck_ns is not None and abs(deck_ns - transistor_ns) > DECK_AGREEMENT_NS:
+    if abs(deck_ns - transistor_ns) > DECK_AGREEMENT_NS:
         raise ModelBenchError(f"settling from {path.name} is {transistor_ns:.4f} ns, "
                               f"the deck printed {deck_ns:.4f} ns")
 
