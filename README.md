@@ -110,7 +110,7 @@ The sigma of the high-range full scale is 0.89% and that of the ratio 0.020 over
 
 The linearity bench over 30 mismatch samples a corner on seeds that CI does not draw (`make mismatch` at commit fddb908) gave a worst INL of 0.513 LSB (low range) and a worst DNL of 0.210 LSB (high range) on the extracted blocks, as `doc/notes/mismatch.md` records with the mean and sigma of each corner. The shortest bench of each block met every row at the four crossings of the supply and temperature ranges with the process corners (`make crossings` at commit fddb908, `doc/notes/crossings.md`).
 
-`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit 9dadd5f) built everything, passed 190 tests and ended in SIGNOFF PASS on all four configurations, with the figures of the tables above, in 18 min 47 s on the 8-core machine, against the aim of 30 minutes. The four sign-off runs, started side by side, took 895 s of wall time, and the CPU of every process that CI waited for added up to 111.3 CPU minutes (110.1 user and 1.2 system), against 89.7 before the DEM mode. Each ramp took 56,551 to 57,909 transient iterations, a count that does not depend on the machine and that DEM at 0 leaves as it was, against 65,127 at tt_1v20_27c, high range, with the two latch sizes and the schematic bias. The longest ramp took 611 s there, and a machine of the same kind that runs the kit's MOS model at half the speed would take about twice as long for each run (`doc/notes/bench-cpu.md`).
+`signoff/pending` is empty. `.ci/run` on a clean clone with an empty HOME (commit 9dadd5f) built everything, passed 190 tests and ended in SIGNOFF PASS on all four configurations, with the figures of the tables above, in 18 min 47 s on the 8-core machine, against the aim of 30 minutes. The four sign-off runs, started side by side, took 895 s of wall time, and the CPU of every process that CI waited for added up to 111.3 CPU minutes (110.1 user and 1.2 system), against 89.7 before the DEM mode. Each ramp took 56,551 to 57,909 transient iterations, a count that does not depend on the machine and that DEM at 0 leaves as it was, against 65,127 at tt_1v20_27c, high range, with the two latch sizes and the schematic bias. The longest ramp took 611 s there, and a machine of the same kind that runs the kit's MOS model at half the speed would take about twice as long for each run (`doc/notes/bench-cpu.md`). A second clean-clone run at commit 60dc3ef, whose later changes print no other figure, passed 191 tests and ended in SIGNOFF PASS with the same figures and iteration counts in 21 min 53 s, 1,023 s of sign-off and 126.8 CPU minutes, the longer benches 10% to 28% slower on the same machine.
 
 The ramp at tt_1v20_27c, read at the end of each code's cycle, is plotted below (`make`, commit fddb908). Its INL without mismatch stays within 0.002 LSB.
 

@@ -2,24 +2,24 @@
 
 ## With the DEM mode
 
-`.ci/run` on a clean clone with an empty HOME at commit 9dadd5f took 18 min 47 s of wall time on the 8-core machine, of which 895 s were the four sign-off runs side by side. The CPU of every process that it waited for added up to 110.1 minutes of user time and 1.2 minutes of system time, against 89.7 minutes before the DEM mode. The ramps took 56,551 to 57,909 transient iterations, the same counts as before, because DEM at 0 leaves the decoded lines exactly as they were. The longest run of each bench, from its deck or command to its last output file, with eight runs at a time:
+`.ci/run` on a clean clone with an empty HOME at commit 9dadd5f took 18 min 47 s of wall time on the 8-core machine, of which 895 s were the four sign-off runs side by side. The CPU of every process that it waited for added up to 110.1 minutes of user time and 1.2 minutes of system time, against 89.7 minutes before the DEM mode. A second run at commit 60dc3ef, whose changes after 9dadd5f print no other figure, took 21 min 53 s, 1,023 s of sign-off and 125.4 plus 1.4 CPU minutes, with the same transient iteration counts and the longer benches 10% to 28% slower, so a run's CPU on this machine varies by about that much from run to run. The ramps took 56,551 to 57,909 transient iterations, the same counts as before, because DEM at 0 leaves the decoded lines exactly as they were. The longest run of each bench, from its deck or command to its last output file, with eight runs at a time:
 
-| Bench | Runs | Longest run | Before the DEM mode | minutes |
-|---|---|---|---|---|
-| ramp | 6 | 611 s | 627 s | 70 |
-| power | 1 | 263 s | 76 s | 27 |
-| settle | 1 | 150 s | 144 s | 18 |
-| dem | 4 | 131 s | | 14 |
-| glitch | 4 | 86 s | 44 s | 9 |
-| flow | 1 | 84 s | 53 s | 9 |
-| model | 18 | 41 s | 33 s | 6 |
-| rangestep | 1 | 35 s | 32 s | 4 |
-| linearity | 30 | 29 s | 25 s | 7 |
-| latch | 3 | 21 s | 22 s | 4 |
-| modelyield | 1 | 17 s | 55 s | 8 |
-| supply | 3 | 16 s | 15 s | 3 |
-| fsratio | 3 | 14 s | 14 s | 2 |
-| logic | 1 | 1 s | 21 s | 3 |
+| Bench | Runs | Longest run, 9dadd5f | Longest run, 60dc3ef | Before the DEM mode | minutes |
+|---|---|---|---|---|---|
+| ramp | 6 | 611 s | 674 s | 627 s | 70 |
+| power | 1 | 263 s | 291 s | 76 s | 30 |
+| settle | 1 | 150 s | 170 s | 144 s | 18 |
+| dem | 4 | 131 s | 146 s |  | 15 |
+| glitch | 4 | 86 s | 96 s | 44 s | 10 |
+| flow | 1 | 84 s | 100 s | 53 s | 10 |
+| model | 18 | 41 s | 51 s | 33 s | 6 |
+| rangestep | 1 | 35 s | 38 s | 32 s | 4 |
+| linearity | 30 | 29 s | 37 s | 25 s | 7 |
+| latch | 3 | 21 s | 22 s | 22 s | 4 |
+| modelyield | 1 | 17 s | 17 s | 55 s | 8 |
+| supply | 3 | 16 s | 16 s | 15 s | 3 |
+| fsratio | 3 | 14 s | 14 s | 14 s | 2 |
+| logic | 1 | 1 s | 1 s | 21 s | 3 |
 
 Each `minutes` is at least six times the longest run, three times the run on a machine that runs the kit's MOS model at half this speed. The power bench runs the plain pattern and then 300 ns of code 127 with DEM in the same transient, on the routed logic of 224 cells in place of 62. The model bench runs at every corner and both ranges, three samples each, because the DEM rows take their figures from the same run a sample; its static model no longer steps time, which took the yield bench from 55 s to 17 s. Each dem run takes 12,105 to 12,437 transient iterations. The glitch bench doubled with its DEM part, which turns the pointer once and reads four more transitions.
 
