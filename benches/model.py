@@ -211,11 +211,17 @@ def held_volts(rows):
     return float(np.mean([[row[0], row[1]] for row in rows.values()]))
 
 
-def cells_from_held(low, high):
-    """Cell currents at 0 V out and conductances, from the outputs held at two voltages."""
+def held_span(low, high):
+    """The rise of the held outputs from the low sweep to the high one."""
     span = held_volts(high) - held_volts(low)
     if span <= 0:
         raise ModelBenchError(f"the held outputs rise by {span:g} V between the two sweeps")
+    return span
+
+
+def cells_from_held(low, high):
+    """Cell currents at 0 V out and conductances, from the outputs held at two voltages."""
+    span = held_span(low, high)
     at_low = held_cells(low)
     at_high = held_cells(high)
     conductances = (at_low - at_high) / span
@@ -343,9 +349,7 @@ def analytic_yield(sigma, limit_lsb):
 
 def unit_conductance(low, high):
     """One unit's output conductance from the full scale on each side, held at two voltages."""
-    span = held_volts(high) - held_volts(low)
-    if span <= 0:
-        raise ModelBenchError(f"the held outputs rise by {span:g} V between the two sweeps")
+    span = held_span(low, high)
     top = linearity.CODES - 1
     plus = low[top][2] - high[top][2]
     minus = low[0][3] - high[0][3]

@@ -43,7 +43,7 @@ module model_run;
   logic [7:0] codes [$];
   bit modes [$];
 
-  task automatic read_sequence();
+  task automatic read_schedule();
     int file;
     int code;
     int mode;
@@ -74,7 +74,7 @@ module model_run;
       if (trace == 0)
         $fatal(1, "cannot write %s", trace_file);
     end
-    read_sequence();
+    read_schedule();
     source = $fopen(parameters, "r");
     if (source == 0)
       $fatal(1, "cannot read %s", parameters);

@@ -144,12 +144,6 @@ def measure(folder, range_high):
     return figures
 
 
-def _figure(value):
-    if isinstance(value, int):
-        return str(value)
-    return format(value, ".6g")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="DEM levels of benches/dem.sp against the real-number model")
     parser.add_argument("folder", help="the run folder that holds dem.txt")
@@ -162,8 +156,7 @@ def main(argv=None):
     except (DemError, model.ModelBenchError, OSError) as error:
         print(f"dem: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {_figure(value)}")
+    linearity.print_figures(figures)
     return 0
 
 

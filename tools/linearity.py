@@ -244,7 +244,7 @@ def _figure(value):
     return format(value, ".6g")
 
 
-def _print_figures(figures):
+def print_figures(figures):
     for name, value in figures:
         print(f"{name} = {_figure(value)}")
 
@@ -257,7 +257,7 @@ def run_inl(arguments):
 
     inl, inl_code = fit.worst_inl()
     dnl, dnl_code = fit.worst_dnl()
-    _print_figures([
+    print_figures([
         ("inl_lsb", inl),
         ("dnl_lsb", dnl),
         ("lsb_ua", fit.lsb * 1e6),
@@ -275,7 +275,7 @@ def run_ramp(arguments):
     _fit(mid)
     ramp = judge_ramp(end.difference, mid.difference, arguments.range)
 
-    _print_figures([
+    print_figures([
         ("wrong_codes", len(ramp.wrong)),
         ("full_scale_ua", ramp.full_scale * 1e6),
         ("zero_scale_ua", ramp.zero_scale * 1e6),

@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "sizing"))
 
-from linearity import endpoint_fit  # noqa: E402
+from linearity import endpoint_fit, print_figures  # noqa: E402
 from montecarlo import cell_on  # noqa: E402
 
 SIZES = np.array([1, 2, 4, 8] + [16] * 15, dtype=float)
@@ -91,8 +91,7 @@ def main(argv=None):
     except (SupplyError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
-    for name, value in results:
-        print(f"{name} = {value if isinstance(value, int) else format(value, '.6g')}")
+    print_figures(results)
     return 0
 
 
