@@ -41,8 +41,8 @@ The plan was reviewed against the specification before design work, by reading a
      - Code 255 with CLK stopped high and RST_N low keeps 382.5 uA on IOUTP, and at power-up the latches hold whatever the DC solution picked.
      - medium
      - Latches are transparent whenever RST_N is low.
-     - resetlatch bench at ss_1v14_0c and ff_1v26_85c: every gate at code 0 0.39 ns and 0.23 ns after RST_N falls; from zero initial conditions every cell at code 0 after 2 ns
-     - fixed
+     - resetlatch bench at ss_1v14_0c and ff_1v26_85c, with the decoded lines at code 0 before RST_N falls, so it times the latches alone: every gate at code 0 0.39 ns and 0.23 ns after RST_N falls; from zero initial conditions every cell at code 0 after 2 ns
+     - open, not a row: the latches meet 2 ns, but through the register's clear, the decoder and the rotation the 2 ns case fails at ss_1v14_0c
    * - R6
      - Kit resistors and MIM at the wcs corner would give 1.095 kOhm and 1.1 pF, 0.42 V at full scale and a 1.37 ns output time constant.
      - medium

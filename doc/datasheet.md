@@ -64,7 +64,7 @@ CODE is sampled on the rising edge of CLK. The decoded lines reach the retiming 
 
 The flow figures come from `flow/run.py` (the `flow` bench of the whole sign-off run), which times the routed block in OpenSTA at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) cell views, which enclose the operating conditions. CODE and DEM are constrained to arrive between 0.5 ns and 4.0 ns after CLK rises, and each decoded line is loaded with 10 fF, one latch input and its wiring. The earliest change of a decoded line is the flow's minimum output delay of 200 ps plus its hold slack. The latency figures add the half cycle from the sampling edge to the falling edge (10 ns at 50 MHz) to the delay and the settling time that the settle bench measures from the falling edge. The settling row of the specification (15 ns) counts from that falling edge. The latch figures come from the latch bench of the whole run at ss_1v14_0c and ff_1v26_85c.
 
-RST_N clears the register and opens the latches whatever CLK does. Every switch gate reaches its code 0 level 0.37 ns (ss_1v14_0c) and 0.21 ns (ff_1v26_85c) after RST_N falls with CLK held high (`make resetlatch` on the design of commit fddb908, extracted blocks). RANGE is static. After it changes, the full scale is within 0.5 LSB of its final value after 1 us.
+RST_N clears the register and opens the latches whatever CLK does. With CLK held high, the latches open 0.37 ns (ss_1v14_0c) and 0.21 ns (ff_1v26_85c) after RST_N falls, timed with the decoded lines already at code 0 (`make resetlatch` on the design of commit fddb908, extracted blocks). The switch gates then follow the decoded lines, which reach code 0 only once the register's clear has passed the decoder and rotation, so the switches reach code 0 later than this and the output passes through intermediate codes on the way. RANGE is static. After it changes, the full scale is within 0.5 LSB of its final value after 1 us.
 
 ## Electrical characteristics
 

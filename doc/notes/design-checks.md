@@ -19,11 +19,11 @@ The unit and the cascode keep at least 74 mV over VDSAT everywhere, against the 
 
 ## Reset with the clock held high
 
-The latches hold code 255 with CLK high and RST_N is pulled low. reset_ns runs from RST_N falling through half VDD to the last of the 19 cells having its SWP above and its SWN below half VDD. The power-up run starts from zero node voltages with RST_N low and CLK high and counts the cells whose gates are not within 10% of their code-0 rails 2 ns later.
+The latches hold code 255 with CLK high and RST_N is pulled low. The bench drives the 19 decoded lines to code 0 12 ns before RST_N falls, so its figures time the latches alone: the register, decoder and rotation do not act in it. reset_ns runs from RST_N falling through half VDD to the last of the 19 cells having its SWP above and its SWN below half VDD. The power-up run starts from zero node voltages with RST_N low and CLK high and counts the cells whose gates are not within 10% of their code-0 rails 2 ns later.
 
 | Corner | reset_ns | Cells not at code 0 after power-up, 2 ns | Pin current below 1 LSB |
 |---|---|---|---|
 | ss_1v14_0c | 0.39 ns | 0 | 4.9 ns |
 | ff_1v26_85c | 0.23 ns | 0 | 4.8 ns |
 
-Both meet the 2 ns of the design review's case. The current at the IOUTP pin takes longer to fall below 1 LSB because it also discharges the core's own output capacitance (the switch drains and the wiring estimate) as the 1 kOhm and 1 pF load pulls IOUTP down with its 1 ns time constant. The steered current itself has moved once the gates have.
+The latches alone meet the 2 ns of the design review's case. Through the whole path, where the decoded lines reach code 0 only once the register's clear has passed the decoder and rotation, the case misses 2 ns at ss_1v14_0c. The current at the IOUTP pin takes longer to fall below 1 LSB because it also discharges the core's own output capacitance (the switch drains and the wiring estimate) as the 1 kOhm and 1 pF load pulls IOUTP down with its 1 ns time constant. The steered current itself has moved once the gates have.
